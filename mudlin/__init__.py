@@ -1,0 +1,1 @@
+"""Mudlin: loop design, measurements and trim for the current-sense modulator."""

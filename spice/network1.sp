@@ -1,0 +1,105 @@
+* network1: integrator 1 rppd resistors, resonator T network and fixed cap_cmim
+.subckt network1 VSS INP INN DACP DACN RESP RESN SUMP SUMN OUTP OUTN
+
+* Input resistors
+XRINP INP SUMP VSS rppd w=2u l=77.11u b=0 ; 10 kohm sets g1 = 0.8 with C1, and 7 uVrms of noise with its twin
+XRINN INN SUMN VSS rppd w=2u l=77.11u b=0 ; 10 kohm, same unit as the DAC resistors
+
+* DAC1 resistors
+* Four units of the input resistor in series keep Rdac1/Rin at exactly 4 over every rppd corner.
+XRDP1 DACP DP1 VSS rppd w=2u l=77.11u b=0 ; 40 kohm for 1 V per loop unit against 0.25 V
+XRDP2 DP1 DP2 VSS rppd w=2u l=77.11u b=0 ; second unit
+XRDP3 DP2 DP3 VSS rppd w=2u l=77.11u b=0 ; third unit
+XRDP4 DP3 SUMP VSS rppd w=2u l=77.11u b=0 ; fourth unit
+XRDN1 DACN DN1 VSS rppd w=2u l=77.11u b=0 ; 40 kohm, n side
+XRDN2 DN1 DN2 VSS rppd w=2u l=77.11u b=0 ; second unit
+XRDN3 DN2 DN3 VSS rppd w=2u l=77.11u b=0 ; third unit
+XRDN4 DN3 SUMN VSS rppd w=2u l=77.11u b=0 ; fourth unit
+
+* Resonator T network
+* The shunt leg is bridged between the sides, never tied to a rail, so it acts on the differential signal only.
+XRAP RESP MIDP VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm from integrator 2
+XRBP MIDP SUMP VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm at the virtual ground keeps its noise gain low
+XRAN RESN MIDN VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm, n side
+XRBN MIDN SUMN VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm, n side
+XRBR MIDP MIDN VSS rppd w=0.5u l=660.51u b=0 ; 336 kohm bridge makes the T worth 2.49 Mohm, gr = 6.4e-4
+
+* Fixed capacitor, 34 units of 156 fF per side
+* 0.68 Cnom as units of the trim bank's own size, so the trim ratios follow the same cap_cmim.
+XCP00 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP01 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP02 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP03 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP04 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP05 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP06 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP07 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP08 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP09 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP10 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP11 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP12 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP13 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP14 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP15 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP16 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP17 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP18 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP19 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP20 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP21 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP22 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP23 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP24 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP25 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP26 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP27 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP28 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP29 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP30 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP31 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP32 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCP33 OUTP SUMP cap_cmim w=10.15u l=10.15u
+XCN00 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN01 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN02 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN03 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN04 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN05 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN06 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN07 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN08 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN09 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN10 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN11 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN12 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN13 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN14 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN15 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN16 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN17 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN18 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN19 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN20 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN21 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN22 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN23 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN24 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN25 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN26 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN27 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN28 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN29 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN30 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN31 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN32 OUTN SUMN cap_cmim w=10.15u l=10.15u
+XCN33 OUTN SUMN cap_cmim w=10.15u l=10.15u
+
+* Wire estimates
+CWSP SUMP VSS 20f ; virtual ground routing across the cap array
+CWSN SUMN VSS 20f
+CWOP OUTP VSS 30f ; output routing to both banks
+CWON OUTN VSS 30f
+CWMP MIDP VSS 5f
+CWMN MIDN VSS 5f
+.ends
