@@ -1,0 +1,58 @@
+* Mudlin whole modulator at +0.25 FS DC, untrimmed
+
+.param vcm=0.6 vrefp=1.0 vrefn=0.0 duty=0.5
+.param period=62.5n edge=0.5n
+
+* Supplies and reference
+VDD vdd 0 {vdd}
+VREFP refp_source 0 {vrefp}
+RREFP refp_source refp 2
+CREFP refp 0 100p
+VREFN refn_source 0 {vrefn}
+RREFN refn_source refn 2
+CREFN refn 0 100p
+
+* Input at +0.25 FS, 62.5 mV differential
+VINP inp_source 0 {vcm + 0.03125}
+RINP inp_source inp 50
+VINN inn_source 0 {vcm - 0.03125}
+RINN inn_source inn 50
+
+* Clock, first rising edge at 10 ns
+VCLK clk_source 0 PULSE(0 {vdd} 10n {edge} {edge} {duty*period - edge} {period})
+RCLK clk_source clk 50
+
+* Trim at code 16 on both integrators
+RT14 vdd t1_4 1k
+RT24 vdd t2_4 1k
+RT0 0 tlow 1k
+
+XDUT vdd 0 refp refn inp inn clk tlow tlow tlow tlow t1_4 tlow tlow tlow tlow t2_4 bit mudlin
+
+* Next stage on BIT
+CBIT bit 0 1p
+
+.save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp) i(vdd) i(vrefp)
+
+.control
+set wr_singlescale
+tran 0.2n 20.02u
+wrdata bit.txt v(bit)
+
+* Power while converting, after start-up
+let supply_power = -(i(vdd) * v(vdd) + i(vrefp) * v(refp))
+meas tran average_power avg supply_power from=4u to=20u
+let power_mw = 1000 * average_power
+
+* Peak swing per side of each integrator
+meas tran x1_high max v(xdut.x1p,xdut.x1n) from=4u to=20u
+meas tran x1_low min v(xdut.x1p,xdut.x1n) from=4u to=20u
+meas tran x2_high max v(xdut.x2p,xdut.x2n) from=4u to=20u
+meas tran x2_low min v(xdut.x2p,xdut.x2n) from=4u to=20u
+let swing1_mv = 500 * max(abs(x1_high), abs(x1_low))
+let swing2_mv = 500 * max(abs(x2_high), abs(x2_low))
+
+print power_mw swing1_mv swing2_mv
+rusage totaltime
+.endc
+.end
