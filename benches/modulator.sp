@@ -3,6 +3,10 @@
 .param vcm=0.6 vrefp=1.0 vrefn=0.0 duty=0.5
 .param period=62.5n edge=0.5n
 
+.include ../spice/integrator1.sp
+.include ../spice/integrator2.sp
+.include ../spice/mudlin.sp
+
 * Supplies and reference
 VDD vdd 0 {vdd}
 VREFP refp_source 0 {vrefp}
@@ -36,7 +40,7 @@ CBIT bit 0 1p
 
 .control
 set wr_singlescale
-tran 0.2n 20.02u
+tran 1n 20.02u
 wrdata bit.txt v(bit)
 
 * Power while converting, after start-up
@@ -45,12 +49,16 @@ meas tran average_power avg supply_power from=4u to=20u
 let power_mw = 1000 * average_power
 
 * Peak swing per side of each integrator
-meas tran x1_high max v(xdut.x1p,xdut.x1n) from=4u to=20u
-meas tran x1_low min v(xdut.x1p,xdut.x1n) from=4u to=20u
-meas tran x2_high max v(xdut.x2p,xdut.x2n) from=4u to=20u
-meas tran x2_low min v(xdut.x2p,xdut.x2n) from=4u to=20u
-let swing1_mv = 500 * max(abs(x1_high), abs(x1_low))
-let swing2_mv = 500 * max(abs(x2_high), abs(x2_low))
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
+wrdata states.txt x1 x2
+meas tran x1_high max x1 from=4u to=20u
+meas tran x1_low min x1 from=4u to=20u
+meas tran x2_high max x2 from=4u to=20u
+meas tran x2_low min x2 from=4u to=20u
+* Take half the larger differential excursion, max(a, b) = (a + b + |a - b|)/2
+let swing1_mv = 250 * (abs(x1_high) + abs(x1_low) + abs(abs(x1_high) - abs(x1_low)))
+let swing2_mv = 250 * (abs(x2_high) + abs(x2_low) + abs(abs(x2_high) - abs(x2_low)))
 
 print power_mw swing1_mv swing2_mv
 rusage totaltime
