@@ -36,6 +36,10 @@ XDUT vdd 0 refp refn inp inn clk tlow tlow tlow tlow t1_4 tlow tlow tlow tlow t2
 * Next stage on BIT
 CBIT bit 0 1p
 
+* Start both integrators at their output common mode
+* Without this the operating point rails them, because only the comparator closes their DC loop.
+.ic v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}
+
 .save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp) i(vdd) i(vrefp)
 
 .control

@@ -30,9 +30,12 @@ RPPD_SHEET = 260.0
 RPPD_WIDTH_BIAS = 0.012e-6
 RPPD_END = 70.0e-6
 
-# Delays measured at typical, in seconds
-RETIMER_AND_DRIVER = 1.5e-9
-INTEGRATOR_LAG = 4.0e-9
+# Delays at typical, in seconds, from the schematic benches
+# The retimer and driver delay is the comparator bench's dac_delay_ns. The
+# integrator lag is the real part of integrator 1's noise gain at its unity-gain
+# frequency (1.42, integrator bench) over 2 pi times opamp1's GBW (49.2 MHz).
+RETIMER_AND_DRIVER = 0.57e-9
+INTEGRATOR_LAG = 4.6e-9
 
 
 def eld_coefficients(tau, k1=K1, k2=K2):
