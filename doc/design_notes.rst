@@ -22,3 +22,58 @@ ngspice names
 -------------
 
 A two-argument ``max`` is predefined in this ngspice set-up, so ``max(vector)`` fails with an arity error, and the benches use ``vecmax``. A ``.param`` named ``ln`` collides with the logarithm and gives a formula error, so no parameter is named after a built-in function.
+
+opamp1 gain short of 60 dB
+--------------------------
+
+The first cut of opamp1 gave 57 to 59 dB. The lv devices have an Early voltage near 2 V even at L = 2.4 to 5 µm in moderate inversion, so each stage gave only about 30 dB, and a cascode does not fit at 1.08 V with a PMOS second stage. A cross-coupled PMOS pair of about 1/100 of the second-stage device now cancels about half of the first-stage output conductance. The current sink was lengthened to 4 µm and the common-mode sense resistors raised to 300 kΩ, which gave 66 dB at tt (opamp1 bench).
+
+Flicker noise of the gain-boost pair
+------------------------------------
+
+The cross-coupled pair was first drawn at 0.75 µm by 0.5 µm and raised the input noise from 9.8 to 11.1 µVrms with its flicker noise. At 4.5 µm by 3 µm, with the same W/L, the total fell back to 9.6 µVrms (noise bench, tt).
+
+Slow common-mode loop
+---------------------
+
+The first CMFB drove the whole first-stage loads and gave 49 degrees of margin, because the large load gates put a pole near the common-mode crossover. The loads are now split into a fixed long part and a small part driven by the CMFB, and the sense capacitors were raised to 200 fF, which gave 58 degrees at tt.
+
+False DC gain from the injection run
+------------------------------------
+
+Taking the op-amp gain from the voltage-injection run gave 96 to 99 dB with a 1/f slope at low frequency, because the integrator has no DC feedback and the injected voltage drives the load through the output impedance while the input difference goes to zero. The gain is now taken from a separate run driven from the integrator input.
+
+Phase unwrapped on the wrong branch
+-----------------------------------
+
+In the opamp2 bench the resonator closes a DC loop, so the unwrapped phase started on the wrong branch and gave -288 degrees. The margins are now taken from the wrapped phase, with 360 degrees subtracted where it is positive.
+
+Comparator memory
+-----------------
+
+With the NAND SR latch loading the StrongARM outputs directly, a slow input ramp switched at -0.49 mV going up and +0.49 mV going down, so the previous decision favoured a change. A NAND PMOS with its drain at the held level presents another gate capacitance than one with its drain at VDD. Two inverters per side now sit between the latch and the SR latch, and the trip point moves by less than 0.011 mV with the direction (hand runs at tt).
+
+DAC driver high and low resistance apart
+----------------------------------------
+
+A PMOS to NMOS width ratio of 2.4, taken from single-finger 1 µm devices, gave DAC path 1 a 25% difference between its high and low on-resistance at slow, because the four-finger NMOS is about 8% stronger per µm. A ratio of 2.6 keeps the difference within 17% at every corner.
+
+Retimer and driver edge skew
+----------------------------
+
+Q rose in 284 ps and fell in 361 ps, because CK came one inverter after CKN and the slave gate's PMOS opened late. CK and CKN now both come from the buffered clock, CKN through an always-on pass gate, which gives 396 and 401 ps. The DAC pre-driver added 56 ps more, because its NMOS gate swings to VDD while its PMOS sees only VREFP. A PMOS of 4.4 times the NMOS width balances it at tt.
+
+Measure windows in control mode
+-------------------------------
+
+``$&(expression)`` is not evaluated in the from and to arguments of a control-mode ``meas``, so the comparator bench computes its window limits into vectors first. Every measured vector is set to -1 before its measure, because a failed measure keeps the previous cycle's value.
+
+Integrators railed at the start of the whole-modulator run
+-----------------------------------------------------------
+
+The operating point of the whole modulator put integrator 2 at -1.17 V differential, because only the comparator closes the integrators' DC loop. The loop took about 3 µs to recover, close to the 4 µs after which the mean is counted. The modulator bench now starts both integrators at their output common mode with ``.ic``.
+
+Operating points of the op-amp benches
+--------------------------------------
+
+Every operating point of the opamp1 bench converged only through ngspice's transient fallback, since the two integrators close their DC loop only through the resonator. With opamp1's Miller capacitors cut, that fallback left a broken operating point, so the planted fault crashed the bench instead of giving a failing phase margin.

@@ -1,0 +1,106 @@
+Mudlin datasheet
+================
+
+Mudlin converts the differential voltage across an off-chip shunt into a 16 MHz bitstream. A bitstream mean of +1 is +250 mV, so the mean of BIT, taken as +1 and -1, reads the input in units of full scale. The signal band is 125 kHz at an oversampling ratio of 64. A decimation filter is not part of this IP.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Value
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - VREFP, VREFN
+     - reference
+     - 1.0 V and 0 V, clean, from the board
+   * - INP, INN
+     - input
+     - ±250 mV differential full scale, common mode 0.5 to 0.7 V, 10 kΩ to a virtual ground per side
+   * - CLK
+     - input
+     - 16 MHz, 50% ± 5% duty, VDD levels
+   * - TRIM1_0 to TRIM1_4, TRIM2_0 to TRIM2_4
+     - input
+     - static trim codes at VDD levels, bit 4 is the MSB, code 16 is untrimmed
+   * - BIT
+     - output
+     - bitstream at VDD levels, 1 for a positive input, valid from 3 ns after the falling clock edge until the next falling edge
+
+Operation
+---------
+
+The comparator decides on the rising edge of CLK. A flip-flop clocked on the falling edge holds the decision and drives all three feedback paths, DAC1 into integrator 1, DAC2 into integrator 2 and the direct path K0 into the summer at the comparator input. The DAC drivers run from VREFP and VREFN, so a change of VDD moves none of the loop coefficients. You should read BIT on the rising edge of CLK.
+
+Loop coefficients
+-----------------
+
+The loop filter is a chain of two integrators with distributed feedback and a resonator. The NRZ prototype H(s) = K1/s + K2/s² with K1 = 1.5 and K2 = 1 gives the noise transfer function (1 - 1/z)², and the resonator moves its zeros to 72 kHz. The feedback reaches the integrators after an effective delay tau, made up of half a period, the retimer and driver delay, and the lag of the integrators. The coefficients that restore the prototype's sampled pulse response follow from the Taylor expansion of H(s)exp(s tau) (Na, Kim, Yang and Kim, Estimating Non-Ideal Effects within a Top-Down Methodology for the Design of Continuous-Time Delta-Sigma Modulators, section III, equations 4 to 6):
+
+* K0 = K1 tau + K2 tau²/2
+* K1' = K1 + K2 tau
+* K2' = K2
+
+``python3 -m mudlin.loop`` prints tau and every resistor and capacitor, and the tests hold the netlists to it. The delays come from the schematic benches at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - retimer and DAC driver delay
+     - 0.57 ns
+     - comparator bench, ``dac_delay_ns`` at tt
+   * - integrator lag
+     - 4.6 ns
+     - noise gain 1.42 at integrator 1's unity-gain frequency (integrator bench) over 2 pi times 49.2 MHz (opamp1 bench), both at tt
+   * - effective delay tau
+     - 0.583 T
+     - 
+   * - K0, K1', K2'
+     - 1.044, 2.083, 1.000
+     - 
+   * - g1, g2, resonator gr
+     - 0.8, 1.25, 6.4e-4
+     - 
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component, per side
+     - Value
+   * - Rin
+     - 10 kΩ
+   * - Rdac1
+     - 40 kΩ, four units of Rin in series
+   * - C1
+     - 7.8125 pF at code 16, 34 fixed units and a 5-bit bank of 156 fF units
+   * - R12
+     - 125 kΩ
+   * - Rdac2
+     - 300 kΩ
+   * - C2
+     - 2 pF at code 16, 34 fixed units and a 5-bit bank of 40 fF units
+   * - resonator T network
+     - 500 kΩ arms, 336 kΩ bridged between the sides, 2.49 MΩ in all
+   * - summer
+     - 25 kΩ from integrator 2, 479 kΩ from DAC0
+
+Integrator 1 carries 0.25 V differential per loop unit and integrator 2 carries 0.05 V.
+
+Trim
+----
+
+Each integrator capacitor is C(code) = Cnom (0.68 + 0.02 code), so code 0 gives -32%, code 16 the nominal value and code 31 +30%. Every unit of the bank hangs from the op-amp output. A selected unit is switched to the virtual ground by a transmission gate, and an unselected unit is tied to VSS, so the op-amp sees the same load at every code. The trim procedure that picks the codes from a tester capture is not built yet.
+
+Whole-modulator waveform
+------------------------
+
+.. image:: modulator_tt.png
+
+The plot shows the first 6 µs of the modulator bench at tt with +0.25 FS DC and both codes at 16, on the schematic. It was made by ``doc/plot_modulator.py`` from that run's ``states.txt`` and ``bit.txt``. The integrators start at their common mode and settle within about 2 µs. The bitstream mean is taken from 4 µs on.
