@@ -36,6 +36,10 @@ XDUT vdd 0 refp refn inp inn clk tlow tlow tlow tlow t1_4 tlow tlow tlow tlow t2
 * Next stage on BIT
 CBIT bit 0 1p
 
+* Shunt every node with 1 Tohm, which loads nothing measurable
+* The PSP models otherwise stopped with a timestep too small at the fast corner.
+.option rshunt=1e12
+
 * Start both integrators at their output common mode
 * Without this the operating point rails them, because only the comparator closes their DC loop.
 .ic v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}
@@ -65,6 +69,6 @@ let swing1_mv = 250 * (abs(x1_high) + abs(x1_low) + abs(abs(x1_high) - abs(x1_lo
 let swing2_mv = 250 * (abs(x2_high) + abs(x2_low) + abs(abs(x2_high) - abs(x2_low)))
 
 print power_mw swing1_mv swing2_mv
-rusage totaltime
+rusage time
 .endc
 .end
