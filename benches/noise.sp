@@ -54,6 +54,18 @@ XSUM 0 x2p x2n d0n d0p yp yn summer
 CYP yp 0 10f
 CYN yn 0 10f
 
+* Close both integrators at DC only
+* Without a DC path the two open integrators multiply any residue by about 1e6, and the operating point
+* falls back to a transient one. Each 1e12 H inductor shorts at DC and is 60 Tohm at 10 Hz,
+* so no analysed frequency sees the servo.
+RSV1P outp sv1p 10meg
+LSV1P sv1p sump 1e12
+RSV1N outn sv1n 10meg
+LSV1N sv1n sumn 1e12
+RSV2P x2p sv2p 20meg
+LSV2P sv2p s2p 1e12
+RSV2N x2n sv2n 20meg
+LSV2N sv2n s2n 1e12
 
 .control
 let worst_noise = 0

@@ -61,6 +61,19 @@ XSUM 0 x2p x2n d0n d0p yp yn summer
 CYP yp 0 10f
 CYN yn 0 10f
 
+* Close both integrators at DC only
+* Without a DC path the two open integrators multiply any residue by about 1e6, and the operating point
+* falls back to a transient one. Each 1e12 H inductor shorts at DC and is 6 Tohm at 1 Hz,
+* so no analysed frequency sees the servo.
+RSV1P outp sv1p 10meg
+LSV1P sv1p sump 1e12
+RSV1N outn sv1n 10meg
+LSV1N sv1n sumn 1e12
+RSV2P x2p sv2p 20meg
+LSV2P sv2p s2p 1e12
+RSV2N x2n sv2n 20meg
+LSV2N sv2n s2n 1e12
+
 .save v(aop) v(aon) v(outp) v(outn) v(sump) v(sumn) i(vip) i(vin) v(xamp1.cmg) v(xamp1.cms) i(vcm)
 
 .control
@@ -83,7 +96,7 @@ foreach code 0 31
     * Measure the open-loop gain at the pins, driven from the input
     alter @vinp[acmag] = 0.5
     alter @vinn[acmag] = 0.5
-    ac dec 20 1 1g
+    ac dec 20 1 10g
     let aol = (v(aop) - v(aon)) / (v(sumn) - v(sump))
     let aol_db = db(aol)
     let gain = aol_db[0]
@@ -96,7 +109,7 @@ foreach code 0 31
     * Inject a differential voltage
     alter @vip[acmag] = 0.5
     alter @vin[acmag] = 0.5
-    ac dec 20 1 1g
+    ac dec 20 1 10g
     let tv = -(v(aop) - v(aon)) / (v(outp) - v(outn))
     set dmplot = $curplot
 
@@ -105,20 +118,19 @@ foreach code 0 31
     alter @vin[acmag] = 0
     alter @iip[acmag] = 0.5
     alter @iin[acmag] = 0.5
-    ac dec 20 1 1g
+    ac dec 20 1 10g
     let idm = i(vin) - i(vip)
     let ti = -idm / (idm + 1)
     let tv = {$dmplot}.tv
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
-    let loop_phase = 180 / pi * ph(loop)
+    * Take the crossover as the last falling 0 dB crossing. The loop gain rises through 0 dB near 1 kHz
+    * first, and the phase is unwrapped from its +90 deg at 1 Hz so that a lag beyond 360 deg cannot pass.
+    let loop_phase = 180 / pi * cph(loop)
     let fc = -1
-    meas ac fc when loop_db = 0 cross = last
+    meas ac fc when loop_db = 0 fall = last
     let phase_fc = 1e9
     meas ac phase_fc find loop_phase at = fc
-    if phase_fc > 0
-      let phase_fc = phase_fc - 360
-    end
     let pm = 180 + phase_fc
     set tiplot = $curplot
     alter @iip[acmag] = 0
@@ -126,14 +138,14 @@ foreach code 0 31
 
     * Inject a common-mode voltage
     alter @vcm[acmag] = 1
-    ac dec 20 1 1g
+    ac dec 20 1 10g
     let tvc = -v(xamp1.cms) / v(xamp1.cmg)
     set cmplot = $curplot
 
     * Inject a common-mode current
     alter @vcm[acmag] = 0
     alter @icm[acmag] = 1
-    ac dec 20 1 1g
+    ac dec 20 1 10g
     let icm_ab = -i(vcm)
     let tic = -icm_ab / (icm_ab + 1)
     let tvc = {$cmplot}.tvc
@@ -141,7 +153,7 @@ foreach code 0 31
     let cmloop_db = db(cmloop)
     let cmloop_phase = 180 / pi * ph(cmloop)
     let fcm = -1
-    meas ac fcm when cmloop_db = 0 cross = last
+    meas ac fcm when cmloop_db = 0 fall = last
     let phase_fcm = 1e9
     meas ac phase_fcm find cmloop_phase at = fcm
     if phase_fcm > 0

@@ -54,12 +54,17 @@ XSUM 0 x2p x2n d0n d0p yp yn summer
 CYP yp 0 10f
 CYN yn 0 10f
 
-* DC servo resistors stand in for the modulator loop, which holds the integrators in range.
-* Without them a mismatch offset drives both open integrators to a rail.
-RSV1P outp sump 1meg
-RSV1N outn sumn 1meg
-RSV2P x2p s2p 2meg
-RSV2N x2n s2n 2meg
+* DC servos stand in for the modulator loop, which holds the integrators in range.
+* Without them a mismatch offset drives both open integrators to a rail. Each 1e12 H inductor
+* shorts at DC and opens the servo above 1 Hz, so the 100 kHz measurement sees the integrators as drawn.
+RSV1P outp sv1p 1meg
+LSV1P sv1p sump 1e12
+RSV1N outn sv1n 1meg
+LSV1N sv1n sumn 1e12
+RSV2P x2p sv2p 2meg
+LSV2P sv2p s2p 1e12
+RSV2N x2n sv2n 2meg
+LSV2N sv2n s2n 1e12
 
 .save v(outp) v(outn)
 

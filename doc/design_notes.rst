@@ -76,4 +76,19 @@ The operating point of the whole modulator put integrator 2 at -1.17 V different
 Operating points of the op-amp benches
 --------------------------------------
 
-Every operating point of the opamp1 bench converged only through ngspice's transient fallback, since the two integrators close their DC loop only through the resonator. With opamp1's Miller capacitors cut, that fallback left a broken operating point, so the planted fault crashed the bench instead of giving a failing phase margin.
+The opamp1 and noise benches drive the resonator inputs from a fixed source, so neither integrator had any DC feedback, and the gain from opamp1's input to opamp2's output was about 1e6. Every operating point fell back to a transient one, mostly at trim code 31. With opamp1's Miller capacitors cut, that fallback left a broken operating point, so the planted fault crashed the bench instead of giving a failing phase margin. A 1 GΩ servo across the capacitors gave a DC loop gain of only 0.02 and did not help, and nodesets helped only some cases. The benches now close each integrator at DC only, with 10 MΩ (integrator 1) or 20 MΩ (integrator 2) in series with 1e12 H, which is 6 TΩ at 1 Hz, the first point of every sweep. Every operating point now converges, the figures moved by less than 0.003 dB and 0.001 degrees at tt, slow and fast, and the planted fault gives -18 degrees at tt (opamp1 bench, hand runs of a patched copy).
+
+Loop gain crossing 0 dB twice
+-----------------------------
+
+Once the opamp1 sweep ran to 10 GHz, the integrator's loop gain crossed 0 dB twice, upward near 1 kHz and downward at the crossover. Taking the last crossing of either direction worked only while the downward one came last, and a wrapped phase could hide a lag beyond 360 degrees. The bench now takes the last falling crossing and the unwrapped phase.
+
+PSRR servo inside the measured band
+-----------------------------------
+
+The PSRR bench held its integrators at DC with 1 MΩ servos, which also put a pole near 20 kHz and changed the integrator by about 2% and 11 degrees at 100 kHz. A 1e12 H inductor in series keeps the DC hold and opens the servo at 100 kHz. The worst mismatch sample moved by 0.07 dB.
+
+Timestep too small at the fast corner
+-------------------------------------
+
+The whole-modulator run at the fast corner with an input common mode of 0.7 V stopped at 17.5 µs with a timestep too small at the reference node. A 1 TΩ shunt on every node (``rshunt``) lets it finish, with the same figures as a run at half the time step (-0.1635% FS both ways). The shunt draws about 1 pA per volt, so it loads nothing that the bench measures.
