@@ -15,9 +15,9 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.12 | not run | not run | modulator |
-| power (mW) | 1.6 | 0.97 | | | modulator |
-| integrator 1 / 2 peak swing per side (mV) | | 195 / 87 | not run | not run | modulator |
+| bitstream mean error at +0.25 FS, untrimmed, worst of common modes 0.5, 0.6 and 0.7 V (% FS) | ±1.5 | -0.14 | -0.11 | -0.16 | modulator |
+| power (mW) | 1.6 at tt | 0.97 | 0.64 | 1.43 | modulator |
+| integrator 1 / 2 peak swing per side, common mode 0.6 V (mV) | | 198 / 89 | 152 / 68 | 295 / 154 | modulator |
 | opamp1 gain (dB) | 60 | 66.2 | 68.1 | 65.9 | opamp1 |
 | opamp1 GBW (MHz) | 40 | 49.2 | 58.6 | 45.7 | opamp1 |
 | opamp1 phase margin (deg) | 55 | 61.1 | 66.9 | 57.8 | opamp1 |
