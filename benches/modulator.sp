@@ -8,13 +8,17 @@
 .include ../spice/mudlin.sp
 
 * Supplies and reference
+* The decoupling capacitors carry 1 ohm of ESR. Without it the stiff 0.2 ns pole at the
+* reference stopped some runs with a timestep too small.
 VDD vdd 0 {vdd}
 VREFP refp_source 0 {vrefp}
 RREFP refp_source refp 2
-CREFP refp 0 100p
+CREFP refp refp_esr 100p
+RREFPESR refp_esr 0 1
 VREFN refn_source 0 {vrefn}
 RREFN refn_source refn 2
-CREFN refn 0 100p
+CREFN refn refn_esr 100p
+RREFNESR refn_esr 0 1
 
 * Input at +0.25 FS, 62.5 mV differential
 VINP inp_source 0 {vcm + 0.03125}

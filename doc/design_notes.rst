@@ -88,7 +88,7 @@ PSRR servo inside the measured band
 
 The PSRR bench held its integrators at DC with 1 MΩ servos, which also put a pole near 20 kHz and changed the integrator by about 2% and 11 degrees at 100 kHz. A 1e12 H inductor in series keeps the DC hold and opens the servo at 100 kHz. The worst mismatch sample moved by 0.07 dB.
 
-Timestep too small at the fast corner
--------------------------------------
+Timestep too small at the reference node
+----------------------------------------
 
-The whole-modulator run at the fast corner with an input common mode of 0.7 V stopped at 17.5 µs with a timestep too small at the reference node. A 1 TΩ shunt on every node (``rshunt``) lets it finish, with the same figures as a run at half the time step (-0.1635% FS both ways). The shunt draws about 1 pA per volt, so it loads nothing that the bench measures.
+The whole-modulator run at the fast corner with an input common mode of 0.7 V stopped at 17.5 µs with a timestep too small at the reference node. A 1 TΩ shunt on every node (``rshunt``) let that run finish, with the same figure as a run at half the time step (-0.1635% FS both ways). The shunt draws about 1 pA per volt, so it loads nothing that the bench measures. The shunt alone was not the cure, though. The first CI run stopped the same way at the fast corner with 0.5 V and in mismatch sample 4 at tt, again at the reference node. The bench's 100 pF decoupling sat on the reference behind 2 Ω, a stiff 0.2 ns pole next to the DAC drivers' current steps. With 1 Ω of ESR in series with each decoupling capacitor, both failing runs finished by hand (-0.164% FS at fast, +0.028% FS for sample 4 at tt), and so did a run with no decoupling at all.

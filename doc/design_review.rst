@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - Code 31 gave +29.1%, short of ±30%.
      - minor
      - C(code) = Cnom (0.68 + 0.02 code).
-     - Integrator bench (``code_table_error_pct``).
+     - Integrator bench (``code_table_error_pct``, run with ``make bench BENCH=integrator``, not in CI because no locked row reads it).
    * - DR8
      - The comparator was to be drawn but had no analog configuration, so its DRC and LVS would never run.
      - minor
