@@ -1,4 +1,5 @@
 * Input-referred noise of integrator 1 from .noise
+.include ../spice/bias.sp
 .include ../spice/opamp1.sp
 .include ../spice/opamp2.sp
 .include ../spice/network1.sp
@@ -9,10 +10,9 @@
 
 .param vcm=0.6
 
-* Supply and bias currents
+* Supply and bias block
 VDD vdd 0 {vdd}
-IB1 vdd ib1 10u
-IB2 vdd ib2 10u
+XBIAS vdd 0 ib1 ib2 bias
 
 * Input at its common mode, noise referred to VINP
 VINP inp_source 0 DC {vcm} AC 1

@@ -92,3 +92,8 @@ Timestep too small at the reference node
 ----------------------------------------
 
 The whole-modulator run at the fast corner with an input common mode of 0.7 V stopped at 17.5 µs with a timestep too small at the reference node. A 1 TΩ shunt on every node (``rshunt``) let that run finish, with the same figure as a run at half the time step (-0.1635% FS both ways). The shunt draws about 1 pA per volt, so it loads nothing that the bench measures. The shunt alone was not the cure, though. The first CI run stopped the same way at the fast corner with 0.5 V and in mismatch sample 4 at tt, again at the reference node. The bench's 100 pF decoupling sat on the reference behind 2 Ω, a stiff 0.2 ns pole next to the DAC drivers' current steps. With 1 Ω of ESR in series with each decoupling capacitor, both failing runs finished by hand (-0.164% FS at fast, +0.028% FS for sample 4 at tt), and so did a run with no decoupling at all.
+
+Ideal bias currents in the op-amp benches
+-----------------------------------------
+
+The op-amp, PSRR and noise benches first fed each op-amp 10 µA from an ideal source, which hid the spread of the constant-gm reference (6.4 µA at slow, 14.6 µA at fast). With the real bias block in the benches, opamp1's GBW at slow fell from 58.6 to 41.0 MHz, its CMFB margin at fast from 56.1 to 55.1 degrees, and opamp2's GBW at slow to 39.5 MHz, below its 40 MHz target (hand runs of the opamp1 and opamp2 benches at tt, slow and fast). Every locked row is still met. The benches now use the bias block, and the opamp2 GBW shortfall is on the pending list.
