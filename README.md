@@ -11,24 +11,26 @@ Mudlin is a current-sense front end for IHP SG13G2 microcontrollers. It digitise
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet), from one run of the named bench through `signoff sim signoff/mudlin.toml BENCH --corner CORNER`. The worst of trim codes 0 and 31 and input common modes 0.5 and 0.7 V is printed where the bench sweeps them.
+Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet). They are the figures of the CI sign-off run (`make check` on a clean clone, `build/signoff/mudlin/spec/values.csv`), except where a row says otherwise. The benches print the worst of trim codes 0 and 31 and of input common modes 0.5 and 0.7 V where they sweep them.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| bitstream mean error at +0.25 FS, untrimmed, worst of common modes 0.5, 0.6 and 0.7 V (% FS) | ±1.5 | -0.14 | -0.11 | -0.16 | modulator |
-| power (mW) | 1.6 at tt | 0.97 | 0.64 | 1.43 | modulator |
-| integrator 1 / 2 peak swing per side, common mode 0.6 V (mV) | | 198 / 89 | 152 / 68 | 295 / 154 | modulator |
-| opamp1 gain (dB) | 60 | 66.2 | 68.1 | 65.9 | opamp1 |
-| opamp1 GBW (MHz) | 40 | 49.2 | 58.6 | 45.7 | opamp1 |
-| opamp1 phase margin (deg) | 55 | 61.1 | 66.9 | 57.8 | opamp1 |
-| opamp1 CMFB phase margin (deg) | 55 | 57.8 | 60.0 | 56.1 | opamp1 |
-| opamp1 differential PSRR, 10 mismatch samples (dB) | 46 | 73.3 | 71.8 | 75.0 | opamp1_psrr |
-| opamp2 phase margin / CMFB phase margin (deg) | 55 | 72.2 / 63.8 | 77.0 / 63.8 | 69.3 / 63.5 | opamp2 |
-| comparator decision, 1 mV (ns) | 20 at slow | 0.92 | 1.74 | 0.67 | comparator |
-| bias start-up after VDD at 90% (µs) | 10 | 0 | 1.27 | 0 | bias |
-| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.6 | 8.6 | 10.5 | noise |
+| bitstream mean error at +0.25 FS, untrimmed, common mode 0.6 V (% FS) | ±1.5 | -0.13 | | | modulator |
+| the same, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | -0.136 | -0.109 | -0.164 | modulator |
+| the same, worst of 8 mismatch samples (% FS) | ±1.5 | -0.286 | | | modulator |
+| power (mW) | 1.6 | 0.965 | | | modulator |
+| integrator 1 / 2 peak swing per side, common mode 0.6 V (mV) | | 198 / 89 | 152 / 68 | 295 / 154 | modulator, by `make bench` |
+| opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | opamp1 |
+| opamp1 GBW (MHz) | 40 | 49.0 | 41.0 | 59.6 | opamp1 |
+| opamp1 phase margin (deg) | 55 | 61.1 | 66.8 | 57.3 | opamp1 |
+| opamp1 CMFB phase margin (deg) | 55 | 57.9 | 61.8 | 55.1 | opamp1 |
+| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 75.3 | | | opamp1_psrr |
+| opamp2 phase margin / CMFB phase margin (deg) | 55 | 72.2 / 63.8 | 73.8 / 65.3 | 71.2 / 62.5 | opamp2 |
+| comparator decision, 1 mV (ns) | 20 at slow | | 1.74 | | comparator |
+| bias start-up after VDD reaches 90% (µs) | 10 | 0 | 1.27 | 0 | bias |
+| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.64 | 8.74 | 10.48 | noise |
 
-The SNDR, trimmed integrator and model agreement rows are not built yet, and the core is not drawn yet. Every open item is listed in `signoff/pending`, which CI prints.
+Without mismatch the op-amp is exactly symmetric and the PSRR bench prints 220 to 240 dB, which is numerical residue, so only the mismatch row tells anything. The swing row was run with `make bench BENCH=modulator CORNER=...`, since CI reads no row from it. The SNDR, trimmed integrator and model agreement rows are not built yet, and the core is not drawn yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
