@@ -19,7 +19,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | the same, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | -0.136 | -0.109 | -0.164 | modulator |
 | the same, worst of 8 mismatch samples (% FS) | ±1.5 | -0.286 | | | modulator |
 | power (mW) | 1.6 | 0.965 | | | modulator |
-| integrator 1 / 2 peak swing per side, common mode 0.6 V (mV) | | 198 / 89 | 152 / 68 | 295 / 154 | modulator, by `make bench` |
+| integrator 1 / 2 peak swing per side, worst of the runs at that corner (mV) | | 198 / 89 | 153 / 67 | 296 / 163 | modulator, run log |
 | opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | opamp1 |
 | opamp1 GBW (MHz) | 40 | 49.0 | 41.0 | 59.6 | opamp1 |
 | opamp1 phase margin (deg) | 55 | 61.1 | 66.8 | 57.3 | opamp1 |
@@ -30,7 +30,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | bias start-up after VDD reaches 90% (µs) | 10 | 0 | 1.27 | 0 | bias |
 | input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.64 | 8.74 | 10.48 | noise |
 
-Without mismatch the op-amp is exactly symmetric and the PSRR bench prints 220 to 240 dB, which is numerical residue, so only the mismatch row tells anything. The swing row was run with `make bench BENCH=modulator CORNER=...`, since CI reads no row from it. The SNDR, trimmed integrator and model agreement rows are not built yet, and the core is not drawn yet. Every open item is listed in `signoff/pending`, which CI prints.
+Without mismatch the op-amp is exactly symmetric and the PSRR bench prints 220 to 240 dB, which is numerical residue, so only the mismatch row tells anything. The swing figures are project figures, read from the modulator runs' logs of the same CI run, because no locked row holds them. The SNDR, trimmed integrator and model agreement rows are not built yet, and the core is not drawn yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
