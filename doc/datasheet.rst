@@ -103,4 +103,4 @@ Whole-modulator waveform
 
 .. image:: modulator_tt.png
 
-The plot shows the first 6 µs of the modulator bench at tt with +0.25 FS DC and both codes at 16, on the schematic. It was made by ``doc/plot_modulator.py`` from that run's ``states.txt`` and ``bit.txt``. The integrators start at their common mode and settle within about 2 µs. The bitstream mean is taken from 4 µs on.
+The plot shows the first 6 µs of the modulator bench at tt with +0.25 FS DC and both codes at 16, on the schematic, from the CI sign-off run. It was made by ``doc/plot_modulator.py`` from that run's ``states.txt`` and ``bit.txt``. The integrators start at their common mode, swing out while the loop acquires, and settle within about 1 µs. The bitstream mean is taken from 4 µs on. In a separate hand run of the same deck over 2 µs, every DAC1 edge came 0.56 to 0.57 ns after a falling clock edge.
