@@ -40,10 +40,6 @@ XDUT vdd 0 refp refn inp inn clk tlow tlow tlow tlow t1_4 tlow tlow tlow tlow t2
 * Next stage on BIT
 CBIT bit 0 1p
 
-* Shunt every node with 1 Tohm, which loads nothing measurable
-* The PSP models otherwise stopped with a timestep too small at the fast corner.
-.option rshunt=1e12
-
 * Start both integrators at their output common mode
 * Without this the operating point rails them, because only the comparator closes their DC loop.
 .ic v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}

@@ -91,7 +91,7 @@ The PSRR bench held its integrators at DC with 1 MΩ servos, which also put a po
 Timestep too small at the reference node
 ----------------------------------------
 
-The whole-modulator run at the fast corner with an input common mode of 0.7 V stopped at 17.5 µs with a timestep too small at the reference node. A 1 TΩ shunt on every node (``rshunt``) let that run finish, with the same figure as a run at half the time step (-0.1635% FS both ways). The shunt draws about 1 pA per volt, so it loads nothing that the bench measures. The shunt alone was not the cure, though. The first CI run stopped the same way at the fast corner with 0.5 V and in mismatch sample 4 at tt, again at the reference node. The bench's 100 pF decoupling sat on the reference behind 2 Ω, a stiff 0.2 ns pole next to the DAC drivers' current steps. With 1 Ω of ESR in series with each decoupling capacitor, both failing runs finished by hand (-0.164% FS at fast, +0.028% FS for sample 4 at tt), and so did a run with no decoupling at all.
+Whole-modulator runs stopped with a timestep too small at the reference node: at the fast corner with input common modes of 0.7 and 0.5 V, and in mismatch sample 4 at tt. The bench's 100 pF decoupling sat on the reference behind 2 Ω, a stiff 0.2 ns pole next to the DAC drivers' current steps. A 1 TΩ shunt on every node (``rshunt``) was tried first and let the 0.7 V run finish, but CI then stopped on the other two. With 1 Ω of ESR in series with each decoupling capacitor, all three runs finish with no shunt, and give the same means as before (-0.1635%, -0.164% and +0.028% FS, hand runs of the CI decks). The shunt is no longer in the bench.
 
 Ideal bias currents in the op-amp benches
 -----------------------------------------
