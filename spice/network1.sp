@@ -1,5 +1,5 @@
 * network1: integrator 1 rppd resistors, resonator T network and fixed cap_cmim
-.subckt network1 VSS INP INN DACP DACN RESP RESN SUMP SUMN OUTP OUTN
+.subckt network1 VSS INP INN DACP DACN RESP RESN SUMP SUMN OUTP OUTN REF
 
 * Input resistors
 XRINP INP SUMP VSS rppd w=2u l=77.11u b=0 ; 10 kohm sets g1 = 0.8 with C1, and 7 uVrms of noise with its twin
@@ -23,6 +23,22 @@ XRBP MIDP SUMP VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm at the virtual groun
 XRAN RESN MIDN VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm, n side
 XRBN MIDN SUMN VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm, n side
 XRBR MIDP MIDN VSS rppd w=0.5u l=660.51u b=0 ; 336 kohm bridge makes the T worth 2.49 Mohm, gr = 6.4e-4
+
+* Idle-plate reference for both trim banks, a third of the DAC swing
+* Idle plates at VSS left the NMOS switches at zero gate-source voltage, and their leakage mismatch gave up to
+* 0.44 mV of input offset at fast. At 0.33 V every idle switch is reverse biased.
+XRFP1 DACP RFP1 VSS rppd w=2u l=77.11u b=0 ; 40 kohm legs, 17 uA from the DAC, 0.07% FS of DAC level drop
+XRFP2 RFP1 RFP2 VSS rppd w=2u l=77.11u b=0 ; second unit
+XRFP3 RFP2 RFP3 VSS rppd w=2u l=77.11u b=0 ; third unit
+XRFP4 RFP3 REF VSS rppd w=2u l=77.11u b=0 ; fourth unit
+XRFN1 DACN RFN1 VSS rppd w=2u l=77.11u b=0 ; n side leg
+XRFN2 RFN1 RFN2 VSS rppd w=2u l=77.11u b=0 ; second unit
+XRFN3 RFN2 RFN3 VSS rppd w=2u l=77.11u b=0 ; third unit
+XRFN4 RFN3 REF VSS rppd w=2u l=77.11u b=0 ; fourth unit
+XRFG1 REF RFG1 VSS rppd w=2u l=77.11u b=0 ; leg to VSS
+XRFG2 RFG1 RFG2 VSS rppd w=2u l=77.11u b=0 ; second unit
+XRFG3 RFG2 RFG3 VSS rppd w=2u l=77.11u b=0 ; third unit
+XRFG4 RFG3 VSS VSS rppd w=2u l=77.11u b=0 ; fourth unit
 
 * Fixed capacitor, 34 units of 156 fF per side
 * 0.68 Cnom as units of the trim bank's own size, so the trim ratios follow the same cap_cmim.
@@ -102,4 +118,5 @@ CWOP OUTP VSS 30f ; output routing to both banks
 CWON OUTN VSS 30f
 CWMP MIDP VSS 5f
 CWMN MIDN VSS 5f
+CWREF REF VSS 10f ; route to both trim banks
 .ends
