@@ -4,7 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCH ?= modulator
 
-.PHONY: all modulator bench test check clean
+LAYOUT_PYTHON ?= python3
+
+.PHONY: all modulator bench layout test check clean
 
 all: modulator
 
@@ -16,11 +18,15 @@ modulator:
 bench:
 	signoff sim signoff/mudlin.toml $(BENCH) --corner $(CORNER)
 
+# Drawn cells into build/layout
+layout:
+	$(LAYOUT_PYTHON) layout/mudlin_layout.py build/layout
+
 test:
 	python3 -m pytest -v tests
 
 # Tests, then sign-off of every configuration
-check: test
+check: layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
