@@ -6,7 +6,7 @@ BENCH ?= modulator
 
 LAYOUT_PYTHON ?= python3
 
-.PHONY: all modulator bench layout test check clean
+.PHONY: all modulator bench layout crossings test check clean
 
 all: modulator
 
@@ -21,6 +21,10 @@ bench:
 # Drawn cells into build/layout
 layout:
 	$(LAYOUT_PYTHON) layout/mudlin_layout.py build/layout
+
+# Block benches at the crossings, table in doc/crossings.rst
+crossings: layout
+	python3 benches/crossings.py
 
 test:
 	python3 -m pytest -v tests

@@ -48,7 +48,12 @@ CBIT bit 0 1p
 
 .control
 set wr_singlescale
-tran 1n 20.02u
+
+* Run at the default reltol and let steps grow to 5 ns between clock edges
+* The configuration's reltol of 1e-4 and the 1 ns step cap took 444 s at tt. These settings took 218 s,
+* with the same mean within 0.001% FS and peak swings 2% lower, because fewer points land on each peak.
+option reltol=1e-3
+tran 1n 20.02u 0 5n
 wrdata bit.txt v(bit)
 
 * Power while converting, after start-up

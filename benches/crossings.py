@@ -1,0 +1,163 @@
+"""Crossing runs of the block benches"""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Crossings of the specification's ranges, passives as at the nearest locked corner unless swapped
+CROSSINGS = [
+    ("ss_cold_high", "ss devices, -40 C, 1.32 V, wcs passives",
+     {"process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+    ("ff_hot_low", "ff devices, 85 C, 1.08 V, bcs passives",
+     {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+    ("ss_bcs_cold_low", "ss devices, bcs passives, -40 C, 1.08 V",
+     {"process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+    ("ff_wcs_hot_high", "ff devices, wcs passives, 85 C, 1.32 V",
+     {"process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+]
+
+BLOCK_BENCHES = ["bias", "comparator", "opamp1", "opamp1_psrr", "opamp2", "noise", "trim_leakage"]
+MODULATOR_CROSSINGS = ["ff_hot_low"]
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    return repr(value)
+
+
+def table(name, entries):
+    lines = []
+    for entry in entries:
+        lines.append(f"[[{name}]]")
+        lines.extend(f"{key} = {toml_value(value)}" for key, value in entry.items())
+        lines.append("")
+    return lines
+
+
+def write_config(folder, crossing, settings, project, limits):
+    """One configuration a crossing, so that runs of different crossings never share a folder."""
+    corner = {"name": crossing, **settings, "params": {"vrefp": 1.0, "vrefn": 0.0}}
+    rows = []
+    for row in limits.get("spec", []) + project.get("spec", []):
+        if row.get("stretch") or row.get("samples"):
+            continue
+        rows.append({key: value for key, value in row.items() if key not in ("corners", "reason")})
+    lines = ["kind = \"models\"", "kit = \"ihp-sg13g2\"", f"name = \"crossing_{crossing}\"", ""]
+    lines += ["[models]", f"no_liberty = {toml_value(limits['models']['no_liberty'])}", ""]
+    for section in ("library", "spice"):
+        if section in project:
+            lines.append(f"[{section}]")
+            lines.extend(f"{key} = {toml_value(value)}" for key, value in project[section].items())
+            lines.append("")
+    lines += table("cell", project.get("cell", []))
+    lines += table("corner", [corner])
+    lines += table("bench", project.get("bench", []))
+    lines += table("spec", rows)
+    path = os.path.join(folder, f"crossing_{crossing}.toml")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+    return path
+
+
+def run(config, bench, crossing):
+    """Run one bench at one crossing and return its table rows and printed figures."""
+    command = ["signoff", "sim", config, bench, "--corner", crossing]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    folder = os.path.join(ROOT, "build", "signoff", f"crossing_{crossing}.sim.{bench}", "spec")
+    rows = []
+    table_path = os.path.join(folder, "table.md")
+    if os.path.exists(table_path):
+        for line in open(table_path):
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                rows.append(cells)
+    figures = ""
+    for line in output.splitlines():
+        if line.startswith(f"{bench} {crossing}:"):
+            figures = line.split(":", 1)[1].strip()
+    return bench, crossing, result.returncode, rows, figures, output
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "crossings.rst"))
+    parser.add_argument("--benches", nargs="*", default=BLOCK_BENCHES)
+    parser.add_argument("--no-modulator", action="store_true")
+    args = parser.parse_args()
+
+    # Read the project's configuration and its locked limits
+    with open(os.path.join(ROOT, "signoff", "mudlin.toml"), "rb") as handle:
+        project = tomllib.load(handle)
+    with open(os.path.join(ROOT, project["include"]), "rb") as handle:
+        limits = tomllib.load(handle)
+    folder = os.path.join(ROOT, "build", "crossings")
+    os.makedirs(folder, exist_ok=True)
+    configs = {name: write_config(folder, name, settings, project, limits) for name, _, settings in CROSSINGS}
+
+    # Run every bench at every crossing
+    jobs = [(configs[name], bench, name) for name, _, _ in CROSSINGS for bench in args.benches]
+    if not args.no_modulator:
+        jobs += [(configs[name], "modulator", name) for name in MODULATOR_CROSSINGS]
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for result in pool.map(lambda job: run(*job), jobs):
+            bench, crossing, code, rows, figures, output = result
+            print(f"crossings: {bench} at {crossing}: exit {code}, {len(rows)} rows", flush=True)
+            if code != 0:
+                print(output[-2000:], flush=True)
+            results.append(result)
+
+    # Write the table
+    descriptions = {name: text for name, text, _ in CROSSINGS}
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        ".. Generated by benches/crossings.py (make crossings). Do not edit.",
+        "",
+        "Each block bench was run once on the schematic at the crossings of the specification's ranges below, "
+        "and the whole modulator at ff, 85 C and 1.08 V. The status is the one that ``signoff sim`` gave each "
+        "row of the project's configuration at that crossing. A run that failed is listed as failed.",
+        "",
+    ]
+    lines += [f"- ``{name}``: {text}" for name, text, _ in CROSSINGS]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Crossing", "     - Row",
+              "     - Limit", "     - Figure", "     - Status"]
+    missed = 0
+    for bench, crossing, code, rows, figures, output in results:
+        if code != 0 and not rows:
+            lines += [f"   * - {bench}", f"     - {crossing}", "     - (run)", "     - ", f"     - exit {code}",
+                      "     - failed"]
+            missed += 1
+            continue
+        if not rows:
+            lines += [f"   * - {bench}", f"     - {crossing}", "     - (no row)", "     - ",
+                      f"     - {figures}", "     - printed"]
+        for row, limit, worst, unit, where, least, greatest, status in rows:
+            lines += [f"   * - {bench}", f"     - {crossing}", f"     - {row}", f"     - {limit} {unit}",
+                      f"     - {worst} {unit}", f"     - {status}"]
+            if not status.lower().startswith("met"):
+                missed += 1
+    lines.append("")
+    with open(args.out, "w") as handle:
+        handle.write("\n".join(lines))
+    print(f"crossings: {len(results)} runs, {missed} rows missed or failed, table in {args.out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
