@@ -97,3 +97,13 @@ Ideal bias currents in the op-amp benches
 -----------------------------------------
 
 The op-amp, PSRR and noise benches first fed each op-amp 10 µA from an ideal source, which hid the spread of the constant-gm reference (6.4 µA at slow, 14.6 µA at fast). With the real bias block in the benches, opamp1's GBW at slow fell from 58.6 to 41.0 MHz, its CMFB margin at fast from 56.1 to 55.1 degrees, and opamp2's GBW at slow to 39.5 MHz, below its 40 MHz target (hand runs of the opamp1 and opamp2 benches at tt, slow and fast). Every locked row is still met. The benches now use the bias block, and the opamp2 GBW shortfall is on the pending list.
+
+Idle trim units leaked out of the virtual ground
+------------------------------------------------
+
+Idle trim plates were tied to VSS, so each idle NMOS switch sat at zero gate-source voltage with its drain on the virtual ground. At fast that leaked 0.5 to 0.63 µA per side, and the mismatch of the two banks' leakage gave up to 0.44 mV of input offset in 10 mismatch samples at code 0 (``trim_leakage`` bench, 0.25 mV is 0.1% FS). Idle plates are now tied to REF, a third of the DAC1 swing (0.33 V) from a divider of Rin units in network1, so every idle switch has a negative gate-source voltage. The same bench gave 6 nA per side and at most 0.009 mV of input offset. The divider draws 17 µA from the DAC driver, which moves the mean at +0.25 FS by about +0.07% FS.
+
+Slow whole-modulator transient
+------------------------------
+
+The modulator bench took 444 s of analysis time at tt, with 186 time points a clock period and about 8 ms a point. Most points sit within 2.5 ns of the two clock edges, where the comparator regenerates and the DAC drivers switch, and the configuration's reltol of 1e-4 made those steps small. The 1 ns print step also capped every step between the edges. The bench now runs its transient at reltol 1e-3 with a 5 ns step cap, which took 218 s at tt. The mean moved by 0.001% FS and the peak swings by 2%, so the swing figures are read with that resolution.
