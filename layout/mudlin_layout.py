@@ -79,6 +79,202 @@ def drawn(name):
 
 # Comparator
 
+# Rows, rails and tracks of the comparator, in um from the vertical axis and the NMOS active bottom
+COMPARATOR_PMOS_TOP = 9.0
+COMPARATOR_TRACK_PITCH = 0.52
+COMPARATOR_TRACKS = {
+    "Q": 0, "SETB": 1, "XP": 2, "INP": 3, "SET": 3, "RST": 3, "CLK": 4,
+    "INN": 5, "SB": 5, "RB": 5, "XN": 6, "RSTB": 7, "QB": 8,
+}
+COMPARATOR_STRAP = (-0.44, -0.24)
+COMPARATOR_VSS_RAIL = (-1.67, -0.67)
+COMPARATOR_VDD_RAIL = (COMPARATOR_PMOS_TOP + 0.35, COMPARATOR_PMOS_TOP + 2.05)
+COMPARATOR_HALF_WIDTH = 11.4
+
+# Left half of the comparator, mirrored to the right
+# Each device lists its stripes from the axis outwards as (distance, role): "rail", "strap",
+# "via" (a column to a track), "drop" (Metal2 down to the VSS rail) or "dummy". The gate pad sits above
+# or below the stripe named by pad. Latch devices swap their nets in the right half.
+COMPARATOR_DEVICES = [
+    # name, kind, w, l, ng, stripes, pad stripe, gate net, nets by stripe, mirrored name
+    ("XMTA", "nmos", 1.0, 0.13, 1, [(0.30, "strap"), (0.81, "drop")], 0.0, "CLK", ["TAIL", "VSS"], "XMTB"),
+    ("XM2A", "nmos", 2.0, 0.30, 1, [(1.37, "via"), (2.05, "strap")], 2.05, "INN", ["XN", "TAIL"], "XM2B"),
+    ("XM1A", "nmos", 2.0, 0.30, 1, [(2.61, "strap"), (3.29, "via")], 2.61, "INP", ["TAIL", "XP"], "XM1B"),
+    ("XD1", "nmos", 2.0, 0.30, 1, [(3.85, "dummy"), (4.53, "dummy")], None, "VSS", ["VSS", "VSS"], "XD2"),
+    ("XM3", "nmos", 2.0, 0.13, 2, [(5.50, "strap"), (6.01, "via"), (6.52, "via")], 5.50, "RSTB",
+     ["XP", "SETB", "XP"], "XM4"),
+    ("XM11", "nmos", 0.5, 0.13, 1, [(7.08, "rail"), (7.59, "via")], 7.08, "SETB", ["VSS", "SET"], "XM13"),
+    ("XM15", "nmos", 0.5, 0.13, 1, [(8.15, "rail"), (8.66, "via")], 8.15, "SET", ["VSS", "SB"], "XM17"),
+    ("XM22", "nmos", 1.0, 0.13, 1, [(9.22, "rail"), (9.73, "strap")], 9.22, "SB", ["VSS", "MIDQ"], "XM26"),
+    ("XM21", "nmos", 1.0, 0.13, 1, [(10.29, "strap"), (10.80, "via")], 10.29, "QB", ["MIDQ", "Q"], "XM25"),
+    ("XM9", "pmos", 0.5, 0.13, 1, [(3.29, "via"), (3.80, "rail")], 3.80, "CLK", ["XP", "VDD"], "XM10"),
+    ("XM7", "pmos", 0.5, 0.13, 1, [(4.43, "rail"), (4.94, "via")], 4.43, "CLK", ["VDD", "SETB"], "XM8"),
+    ("XM5", "pmos", 1.0, 0.13, 1, [(5.50, "rail"), (6.01, "via")], 5.50, "RSTB", ["VDD", "SETB"], "XM6"),
+    ("XM12", "pmos", 1.0, 0.13, 1, [(7.08, "rail"), (7.59, "via")], 7.08, "SETB", ["VDD", "SET"], "XM14"),
+    ("XM16", "pmos", 1.0, 0.13, 1, [(8.15, "rail"), (8.66, "via")], 8.15, "SET", ["VDD", "SB"], "XM18"),
+    ("XM19", "pmos", 1.0, 0.13, 1, [(9.22, "rail"), (9.73, "via")], 9.22, "SB", ["VDD", "Q"], "XM23"),
+    ("XM20", "pmos", 1.0, 0.13, 1, [(10.29, "rail"), (10.80, "via")], 10.29, "QB", ["VDD", "Q"], "XM24"),
+]
+COMPARATOR_SWAP = {"XP": "XN", "SETB": "RSTB", "SET": "RST", "SB": "RB", "Q": "QB", "MIDQ": "MIDQB"}
+COMPARATOR_SHARED = {"XMTA", "XM2A", "XM1A", "XD1"}
+
+# Straps on Metal1 below the NMOS row, by net, in x of the left half (mirrored where swapped)
+COMPARATOR_STRAPS = [("TAIL", -2.61, 2.61, False), ("XP", -6.52, -5.50, True), ("MIDQ", -10.29, -9.73, True)]
+
+
+def comparator_net(net, right):
+    """A net of the right half is the mirror net of the left's."""
+    if not right:
+        return net
+    swapped = {**COMPARATOR_SWAP, **{value: key for key, value in COMPARATOR_SWAP.items()}}
+    return swapped.get(net, net)
+
+
+def comparator_track(net):
+    return 3.0 + COMPARATOR_TRACK_PITCH * COMPARATOR_TRACKS[net]
+
+
+def via1(cell, x, y):
+    """Via1 with its Metal1 and Metal2 landing, endcaps vertical."""
+    rect(cell, "Metal1", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
+    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "Metal2", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
+
+
+def via2(cell, x, y):
+    """Via2 between a Metal2 column and a Metal3 track."""
+    rect(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def gate_pad(cell, x, y):
+    """Poly contact with a Via1 on top, centred at x, y."""
+    rect(cell, "GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, "Metal1", x - 0.15, y - 0.17, x + 0.15, y + 0.17)
+    rect(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "Metal2", x - 0.11, y - 0.15, x + 0.11, y + 0.15)
+
+
+def comparator_device(cell, kind, w, l, ng, stripes, pad, right):
+    """Place one MOS with its stripes at the given distances, draw its terminals, return them.
+
+    Terminals come back as (x, y, role, index); a gate pad has the index None.
+    """
+    side = 1 if right else -1
+    xs = sorted(side * distance for distance, _ in stripes)
+    pitch = 0.51 if l < 0.2 else 0.68
+    origin = xs[0] - 0.15
+    nmos = kind == "nmos"
+    bottom = 0.0 if nmos else COMPARATOR_PMOS_TOP - w / ng
+    top = bottom + w / ng
+    device(cell, kind, origin, bottom, w=f"{w}u", l=f"{l}u", ng=ng)
+    gates = [origin + 0.34 + l / 2 + index * pitch for index in range(ng)]
+
+    # Extend the gates to one pad on the channel side
+    edge, centre = (top, top + 0.40) if nmos else (bottom, bottom - 0.40)
+    terminals = []
+    if pad is not None:
+        pad_x = side * pad
+        for gate in gates:
+            rect(cell, "GatPoly", gate - l / 2, edge, gate + l / 2, centre)
+        rect(cell, "GatPoly", min(gates[0] - l / 2, pad_x - 0.15), centre - 0.15,
+             max(gates[-1] + l / 2, pad_x + 0.15), centre + 0.15)
+        gate_pad(cell, pad_x, centre)
+        terminals.append((pad_x, centre, "gate", None))
+
+    # Draw the stripe connections
+    for index, (distance, role) in enumerate(stripes):
+        x = side * distance
+        if role == "via":
+            y = top - 0.15 if nmos else bottom + 0.15
+            via1(cell, x, y)
+            terminals.append((x, y, "via", index))
+        elif role == "drop":
+            via1(cell, x, 0.15)
+            rect(cell, "Metal2", x - 0.11, COMPARATOR_VSS_RAIL[1] - 0.1, x + 0.11, 0.3)
+        elif role == "strap":
+            rect(cell, "Metal1", x - 0.08, COMPARATOR_STRAP[0], x + 0.08, 0.0)
+        elif role == "rail" and nmos:
+            rect(cell, "Metal1", x - 0.08, COMPARATOR_VSS_RAIL[1] - 0.05, x + 0.08, 0.0)
+        elif role == "rail":
+            rect(cell, "Metal1", x - 0.08, top, x + 0.08, COMPARATOR_VDD_RAIL[0] + 0.05)
+
+    # Tie a dummy's stripes and gate to VSS below it
+    if any(role == "dummy" for _, role in stripes):
+        left, right_edge = xs[0] - 0.08, xs[-1] + 0.08
+        rect(cell, "Metal1", left, COMPARATOR_VSS_RAIL[1] - 0.05, right_edge, 0.0)
+        for gate in gates:
+            rect(cell, "GatPoly", gate - 0.15, -0.55, gate + 0.15, 0.0)
+            rect(cell, "Cont", gate - 0.08, -0.48, gate + 0.08, -0.32)
+    return terminals
+
+
+def comparator_rail(cell, net, y1, y2, tap):
+    """Supply rail on Metal1 and Metal2 over a tap strip, Via1 every micron."""
+    half = COMPARATOR_HALF_WIDTH
+    length = 2 * half - 0.2
+    if tap == "ptap1":
+        device(cell, "ptap1", half - 0.1, y1 + 0.2, rotation=90, w="0.6u", l=f"{length:.2f}u")
+    else:
+        device(cell, "ntap1", half - 0.1, y1 + 0.45, rotation=90, w="1u", l=f"{length:.2f}u")
+    pin(cell, "Metal1", net, -half, y1, half, y2)
+    rect(cell, "Metal2", -half, y1, half, y2)
+    middle = (y1 + y2) / 2
+    count = int(2 * half)
+    for index in range(count):
+        x = -half + 0.5 + index
+        rect(cell, "Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+
+
+@drawn("comparator")
+def comparator(cell):
+    """StrongARM comparator: NMOS row with the input pair, PMOS row, tracks between."""
+    columns = {}
+
+    # Place both halves and collect their terminals by column
+    for name, kind, w, l, ng, stripes, pad, gate_net, nets, mirror_name in COMPARATOR_DEVICES:
+        for right in (False, True):
+            mirrored = right and name not in COMPARATOR_SHARED
+            terminals = comparator_device(cell, kind, w, l, ng, stripes, pad, right)
+            for x, y, role, index in terminals:
+                net = gate_net if index is None else nets[index]
+                net = comparator_net(net, mirrored)
+                columns.setdefault((round(x, 3), net), []).append(y)
+
+    # Join the terminals of one net in one column and drop it onto its track
+    segments = {}
+    for (x, net), ys in columns.items():
+        track = comparator_track(net)
+        low, high = min(ys + [track]), max(ys + [track])
+        rect(cell, "Metal2", x - 0.11, low - 0.15, x + 0.11, high + 0.15)
+        via2(cell, x, track)
+        segments.setdefault(net, []).append(x)
+
+    # Run each net along its track on Metal3
+    ports = {"INP", "INN", "CLK", "Q", "QB"}
+    for net, xs in segments.items():
+        track = comparator_track(net)
+        box = (min(xs) - 0.16, track - 0.11, max(xs) + 0.16, track + 0.11)
+        if net in ports:
+            pin(cell, "Metal3", net, *box)
+        else:
+            rect(cell, "Metal3", *box)
+
+    # Join sources below the NMOS row
+    for net, x1, x2, swapped in COMPARATOR_STRAPS:
+        spans = [(x1, x2), (-x2, -x1)] if swapped else [(x1, x2)]
+        for left, right in spans:
+            rect(cell, "Metal1", left - 0.08, COMPARATOR_STRAP[0], right + 0.08, COMPARATOR_STRAP[1])
+            for x in (left, right):
+                rect(cell, "Metal1", x - 0.08, COMPARATOR_STRAP[0], x + 0.08, 0.0)
+
+    # Draw the rails, the wells and the PMOS implant
+    comparator_rail(cell, "VSS", *COMPARATOR_VSS_RAIL, "ptap1")
+    comparator_rail(cell, "VDD", *COMPARATOR_VDD_RAIL, "ntap1")
+    half = COMPARATOR_HALF_WIDTH
+    rect(cell, "NWell", -half - 0.2, COMPARATOR_PMOS_TOP - 1.35, half + 0.2, COMPARATOR_VDD_RAIL[1] + 0.3)
+    rect(cell, "pSD", -11.13, COMPARATOR_PMOS_TOP - 1.3, 11.13, COMPARATOR_PMOS_TOP + 0.3)
+
 
 # Capacitor arrays and resistors (network1, trim_bank1)
 

@@ -2,9 +2,12 @@
 .subckt comparator VDD VSS INP INN CLK Q QB
 
 * Steer the tail current by the input
-XMT TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls the pair sources to VSS within 50 ps of the clock edge
-XM1 XP INP TAIL VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 1.2 um^2 per side, 3.6 mV sigma, about 20 fF on the 24 kohm summer
-XM2 XN INN TAIL VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matched to XM1
+XMTA TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of 2 um, pulls the pair sources to VSS within 50 ps of the clock edge
+XMTB TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; other half, mirrored about the axis
+XM1A XP INP TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.2 um^2 per side in two halves, 3.6 mV sigma, about 20 fF on the 24 kohm summer
+XM1B XP INP TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outer halves of the ABBA row, common centroid with XM2
+XM2A XN INN TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XM1A
+XM2B XN INN TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; inner halves of the ABBA row
 
 * Regenerate
 XM3 SETB RSTB XP VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; half the input width keeps XP and XN fast to discharge
@@ -42,18 +45,4 @@ XM24 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XM25 QB Q MIDQB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to XM21
 XM26 MIDQB RB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to XM22
 
-* Add wire estimates
-CW1 TAIL VSS 1f ; wire estimate
-CW2 XP VSS 1f ; wire estimate
-CW3 XN VSS 1f ; wire estimate
-CW4 SETB VSS 2f ; wire estimate
-CW5 RSTB VSS 2f ; wire estimate
-CW6 SET VSS 0.5f ; wire estimate
-CW7 RST VSS 0.5f ; wire estimate
-CW8 SB VSS 1f ; wire estimate
-CW9 RB VSS 1f ; wire estimate
-CW10 MIDQ VSS 0.3f ; wire estimate
-CW11 MIDQB VSS 0.3f ; wire estimate
-CW12 Q VSS 3f ; wire estimate, route to the retimer
-CW13 QB VSS 3f ; wire estimate, route to the retimer
 .ends
