@@ -281,6 +281,342 @@ def comparator(cell):
 
 # opamp1
 
+# Rows of devices whose terminals leave as Metal2 bars, one Metal3 column a net and side
+METAL_PAD = 0.2
+TRACK_PITCH = 0.6
+SUPPLY_WIDTH = 2.0
+BAR_WIDTH = 0.3
+
+
+def via(cell, lower, x, y):
+    """One via from Metal<lower> to Metal<lower + 1>, with square landings."""
+    names = {1: ("Metal1", "Via1", "Metal2"), 2: ("Metal2", "Via2", "Metal3"),
+             3: ("Metal3", "Via3", "Metal4"), 4: ("Metal4", "Via4", "Metal5")}
+    bottom, cut, top = names[lower]
+    rect(cell, bottom, x - METAL_PAD, y - METAL_PAD, x + METAL_PAD, y + METAL_PAD)
+    rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, top, x - METAL_PAD, y - METAL_PAD, x + METAL_PAD, y + METAL_PAD)
+
+
+def hbar(cell, name, x1, x2, y, width=BAR_WIDTH):
+    rect(cell, name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vbar(cell, name, x, y1, y2, width=BAR_WIDTH):
+    rect(cell, name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+class Stick:
+    """Device rows between two sets of net columns.
+
+    Each terminal is an exit: a Metal2 bar at its own height from the device to the column of its net on
+    the left or the right side. Nets with columns on both sides are joined by Metal4 bars above the rows.
+    """
+
+    def __init__(self, cell, half_width):
+        self.cell = cell
+        self.half = half_width
+        self.exits = []
+        self.columns = {}
+
+    def place_columns(self, supplies=("VDD", "VSS")):
+        """One column a net and side, signal nets nearest the rows and supplies outside, as first used."""
+        for side in (-1, 1):
+            nets = []
+            for net, exit_side, _, _ in self.exits:
+                if exit_side == side and net not in nets:
+                    nets.append(net)
+            nets = [net for net in nets if net not in supplies] + [net for net in supplies if net in nets]
+            edge = side * (self.half + 2.0)
+            for net in nets:
+                width = SUPPLY_WIDTH if net in supplies else BAR_WIDTH
+                self.columns[(net, side)] = edge + side * width / 2
+                edge += side * (width + TRACK_PITCH - BAR_WIDTH)
+
+    def exit(self, net, side, x, y):
+        """A terminal at x, y on Metal2 that runs to its net's column."""
+        self.exits.append((net, side, x, y))
+
+    def mos(self, kind, x0, y0, finger, length, fingers, nets, side):
+        """One MOS from the kit's PCell with its origin at x0, y0; nets = (source, gate, drain)."""
+        source, gate, drain = nets
+        cell = self.cell
+        device(cell, kind, x0, y0, w=f"{finger * fingers:.2f}u", l=f"{length}u", ng=fingers)
+        pitch = length + 0.38
+        stripes = [x0 + 0.15 + index * pitch for index in range(fingers + 1)]
+        gates = [x0 + 0.34 + length / 2 + index * pitch for index in range(fingers)]
+        out = stripes[0] - 0.6 if side < 0 else stripes[-1] + 0.6
+
+        # Join the drains on Metal2 across the middle of the fingers
+        y_drain = y0 + finger / 2
+        drains = stripes[1::2]
+        for x in drains:
+            via(cell, 1, x, y_drain)
+        hbar(cell, "Metal2", min(drains + [out]), max(drains + [out]), y_drain)
+        self.exit(drain, side, out, y_drain)
+
+        # Join the sources on Metal1 above the fingers
+        y_source = y0 + finger + 0.45
+        sources = stripes[0::2]
+        for x in sources:
+            rect(cell, "Metal1", x - 0.08, y0 + finger - 0.05, x + 0.08, y_source)
+        hbar(cell, "Metal1", min(sources + [out]), max(sources + [out]), y_source)
+        via(cell, 1, out, y_source)
+        self.exit(source, side, out, y_source)
+
+        # Join the gates on poly below the fingers, one contact a finger
+        y_gate = y0 - 0.45
+        for x in gates:
+            rect(cell, "GatPoly", x - length / 2, y0 - 0.6, x + length / 2, y0 - 0.18)
+            rect(cell, "Cont", x - 0.08, y_gate - 0.08, x + 0.08, y_gate + 0.08)
+        rect(cell, "GatPoly", gates[0] - max(length / 2, 0.15), y0 - 0.6, gates[-1] + max(length / 2, 0.15), y0 - 0.3)
+        hbar(cell, "Metal1", min(gates + [out]), max(gates + [out]), y_gate, 0.34)
+        via(cell, 1, out, y_gate)
+        self.exit(gate, side, out, y_gate)
+        return x0 + fingers * pitch + 0.30
+
+
+    def resistor_chain(self, y, length, width, nodes, side_ends):
+        """Series rppd units, horizontal and stacked, joined end to end.
+
+        nodes has one more entry than units. Unit k runs between nodes k and k + 1, which sit at its left
+        end for even k and its right end for odd k after the first, so the chain folds. side_ends maps a
+        node to the side its exit leaves on.
+        """
+        pitch = width + 1.2
+        count = len(nodes) - 1
+        left = -length / 2
+        ends = {}
+        for index in range(count):
+            y_unit = y + index * pitch
+            device(self.cell, "rppd", left + length, y_unit, rotation=90, w=f"{width}u", l=f"{length}u", b=0)
+            heads = (left - 0.28, left + length + 0.28)
+            first, second = (heads[0], heads[1]) if index % 2 == 0 else (heads[1], heads[0])
+            ends.setdefault(nodes[index], []).append((first, y_unit + width / 2))
+            ends.setdefault(nodes[index + 1], []).append((second, y_unit + width / 2))
+
+        # Join the heads of each inner node and send every node named in side_ends to its column
+        for node, points in ends.items():
+            if len(points) == 2:
+                x = points[0][0]
+                vbar(self.cell, "Metal1", x, points[0][1], points[1][1], 0.3)
+            if node in side_ends:
+                side = side_ends[node]
+                x, y_head = points[-1]
+                outward = (x < 0) == (side < 0)
+                x_out = x + side * 1.0 if outward else x
+                y_out = y_head if outward else y_head + width / 2 + 0.6
+                if outward:
+                    hbar(self.cell, "Metal1", x, x_out, y_head)
+                else:
+                    vbar(self.cell, "Metal1", x, y_head, y_out, 0.3)
+                via(self.cell, 1, x_out, y_out)
+                self.exit(node, side, x_out, y_out)
+        return y + count * pitch
+
+    def capacitor(self, x0, y0, size, top_net, bottom_net, side):
+        """A cap_cmim with both plates taken down to Metal2 exits on one side."""
+        cell = self.cell
+        device(cell, "cmim", x0, y0, w=f"{size}u", l=f"{size}u")
+        edge = x0 - 0.6 if side < 0 else x0 + size + 0.6
+        # Bottom plate, Metal5 down to Metal2 at the plate's edge
+        x_bottom = edge + side * 0.4
+        y_bottom = y0 + 1.0
+        rect(cell, "Metal5", min(edge, x_bottom) - 0.3, y_bottom - 0.3, max(edge, x_bottom) + 0.3, y_bottom + 0.3)
+        for lower in (4, 3, 2):
+            via(cell, lower, x_bottom, y_bottom)
+        self.exit(bottom_net, side, x_bottom, y_bottom)
+        # Top plate, TopMetal1 beyond the bottom plate, down to Metal2
+        x_top = edge + side * 3.0
+        y_top = y0 + size - 1.2
+        inner = x0 + size - 1.0 if side > 0 else x0 + 1.0
+        rect(cell, "TopMetal1", min(inner, x_top) - 0.82, y_top - 0.82, max(inner, x_top) + 0.82, y_top + 0.82)
+        rect(cell, "TopVia1", x_top - 0.21, y_top - 0.21, x_top + 0.21, y_top + 0.21)
+        rect(cell, "Metal5", x_top - 0.31, y_top - 0.31, x_top + 0.31, y_top + 0.31)
+        for lower in (4, 3, 2):
+            via(cell, lower, x_top, y_top)
+        self.exit(top_net, side, x_top, y_top)
+
+    def dummy(self, kind, x0, y0, finger, length, fingers, tie_x):
+        """A MOS with every terminal on Metal1 to a tie at tie_x, under the exits of its row."""
+        cell = self.cell
+        device(cell, kind, x0, y0, w=f"{finger * fingers:.2f}u", l=f"{length}u", ng=fingers)
+        pitch = length + 0.38
+        stripes = [x0 + 0.15 + index * pitch for index in range(fingers + 1)]
+        gates = [x0 + 0.34 + length / 2 + index * pitch for index in range(fingers)]
+        y_top = y0 + finger + 0.45
+        for x in stripes:
+            rect(cell, "Metal1", x - 0.08, y0 + finger - 0.05, x + 0.08, y_top)
+        hbar(cell, "Metal1", min(stripes + [tie_x]), max(stripes + [tie_x]), y_top)
+        y_gate = y0 - 0.45
+        for x in gates:
+            rect(cell, "GatPoly", x - length / 2, y0 - 0.6, x + length / 2, y0 - 0.18)
+            rect(cell, "Cont", x - 0.08, y_gate - 0.08, x + 0.08, y_gate + 0.08)
+        rect(cell, "GatPoly", gates[0] - max(length / 2, 0.15), y0 - 0.6, gates[-1] + max(length / 2, 0.15), y0 - 0.3)
+        hbar(cell, "Metal1", min(gates + [tie_x]), max(gates + [tie_x]), y_gate, 0.34)
+        vbar(cell, "Metal1", tie_x, y_gate, y_top, 0.3)
+
+    @staticmethod
+    def mos_width(length, fingers):
+        return fingers * (length + 0.38) + 0.30
+
+    def tap(self, kind, y, net):
+        """A tap strip across the rows with its Metal1 to both columns of net."""
+        length = 2 * self.half
+        width = 0.6 if kind == "ptap1" else 1.0
+        device(self.cell, kind, self.half, y, rotation=90, w=f"{width}u", l=f"{length:.2f}u")
+        middle = y + width / 2
+        hbar(self.cell, "Metal1", -self.half, self.half, middle, 0.16)
+        for side in (-1, 1):
+            x = side * (self.half + 0.6)
+            hbar(self.cell, "Metal1", side * self.half, x, middle, 0.3)
+            via(self.cell, 1, x, middle)
+            self.exit(net, side, x, middle)
+        return y + width
+
+    def route(self):
+        """Draw the exits and the columns, and join the columns of a net on both sides."""
+        self.place_columns()
+        spans = {}
+        for net, side, x, y in self.exits:
+            column = self.columns[(net, side)]
+            hbar(self.cell, "Metal2", x, column, y)
+            via(self.cell, 2, column, y)
+            low, high = spans.get((net, side), (y, y))
+            spans[(net, side)] = (min(low, y), max(high, y))
+        joins = sorted({net for net, side in spans if (net, -side) in spans})
+        top = max(high for _, high in spans.values()) + 2.0
+        heights = {net: top + index * TRACK_PITCH for index, net in enumerate(joins)}
+        for (net, side), (low, high) in spans.items():
+            x = self.columns[(net, side)]
+            if net in heights:
+                high = heights[net]
+                via(self.cell, 3, x, high)
+            width = SUPPLY_WIDTH if net in ("VDD", "VSS") else BAR_WIDTH
+            vbar(self.cell, "Metal3", x, low, high, width)
+        for net, y in heights.items():
+            hbar(self.cell, "Metal4", self.columns[(net, -1)], self.columns[(net, 1)], y)
+        return spans, heights
+
+
+
+# Sizes of the drawn opamp1: (finger width, length, fingers) per device half
+OPAMP1_HALF_WIDTH = 52.0
+OPAMP1_NMOS_ROWS = [
+    # left device (name, nets source gate drain), right device, finger, length, fingers
+    (("XMB", ("VSS", "IBIAS", "IBIAS")), ("XMCT", ("VSS", "IBIAS", "CT")), (10.0, 2.0, 1), (10.0, 2.0, 2)),
+    (("XMTa", ("VSS", "IBIAS", "TAIL")), ("XMTb", ("VSS", "IBIAS", "TAIL")), (30.0, 2.0, 2), (30.0, 2.0, 2)),
+    "pair",
+    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (40.0, 4.0, 4), (40.0, 4.0, 4)),
+    (("XMC1", ("CT", "CMG", "CMC")), ("XMC2", ("CT", "REF", "CD")), (10.0, 1.0, 1), (10.0, 1.0, 1)),
+    (("XMS3", ("VSS", "SD", "SD")), ("XMS4", ("VSS", "SD", "PB")), (0.5, 8.0, 1), (0.5, 8.0, 1)),
+]
+OPAMP1_PAIR = ((("XM1a", ("TAIL", "INP", "XP")), ("XM2a", ("TAIL", "INN", "XN"))),
+               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (30.0, 4.0, 2))
+OPAMP1_PMOS_ROWS = [
+    (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (30.0, 6.0, 4), (30.0, 6.0, 4)),
+    (("XM5", ("VDD", "CMC", "XP")), ("XM6", ("VDD", "CMC", "XN")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
+    (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (4.5, 3.0, 1), (4.5, 3.0, 1)),
+    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (20.0, 0.5, 4), (20.0, 0.5, 4)),
+    (("XMC3", ("VDD", "CMC", "CMC")), ("XMC4", ("VDD", "CD", "CD")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
+    (("XMS1", ("ST", "CMG", "PB")), ("XMS2", ("ST", "REF", "SD")), (4.0, 2.0, 1), (4.0, 2.0, 1)),
+    (("XMST", ("VDD", "CD", "ST")), None, (1.0, 8.0, 1), None),
+]
+OPAMP1_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS", "CMS", "CMG"]
+
+
+def opamp1_row(stick, kind, y, left, right, left_size, right_size, gap=2.0):
+    """A mirrored pair of devices, the left one leaving left and the right one right."""
+    finger = max(size[0] for size in (left_size, right_size) if size)
+    y0 = y + 0.65
+    if left:
+        width = Stick.mos_width(left_size[1], left_size[2])
+        stick.mos(kind, -gap / 2 - width, y0, left_size[0], left_size[1], left_size[2], left[1], -1)
+    if right:
+        stick.mos(kind, gap / 2, y0, right_size[0], right_size[1], right_size[2], right[1], 1)
+    return y0 + finger + 1.0
+
+
+def opamp1_pair(stick, y):
+    """Input pair as a cross-quad with end dummies inside a ptap ring."""
+    (row_a, row_b, size) = OPAMP1_PAIR
+    finger, length, fingers = size
+    width = Stick.mos_width(length, fingers)
+    ring = width + 3.2
+    y_start = y
+    y = stick.tap("ptap1", y, "VSS") + 0.6
+    for left, right in (row_a, row_b):
+        y0 = y + 0.65
+        stick.mos("nmos", -1.0 - width, y0, finger, length, fingers, left[1], -1)
+        stick.mos("nmos", 1.0, y0, finger, length, fingers, right[1], 1)
+        for side in (-1, 1):
+            x0 = -1.0 - width - 1.6 - Stick.mos_width(length, 1) if side < 0 else 1.0 + width + 1.6
+            tie = side * (ring + Stick.mos_width(length, 1) + 0.3)
+            stick.dummy("nmos", x0, y0, finger, length, 1, tie)
+        y = y0 + finger + 1.0
+    y_end = stick.tap("ptap1", y, "VSS")
+    # Close the ring at both sides of the quad
+    for side in (-1, 1):
+        x = side * (ring + Stick.mos_width(length, 1) + 0.3)
+        device(stick.cell, "ptap1", x - 0.3, y_start + 0.6, w="0.6u", l=f"{y_end - y_start - 1.2:.2f}u")
+        vbar(stick.cell, "Metal1", x, y_start + 0.3, y_end - 0.3, 0.16)
+    return y_end + 0.6
+
+
+@drawn("opamp1")
+def opamp1(cell):
+    """Two-stage Miller op-amp: NMOS rows, PMOS rows in one n-well, resistors and capacitors."""
+    stick = Stick(cell, OPAMP1_HALF_WIDTH)
+    half = OPAMP1_HALF_WIDTH
+
+    # Draw the Miller and sense capacitors at the bottom
+    y = 0.0
+    stick.capacitor(-half + 3.5, y, 40.77, "ZP", "OUTP", -1)
+    stick.capacitor(half - 3.5 - 40.77, y, 40.77, "ZN", "OUTN", 1)
+    y += 44.0
+    stick.capacitor(-half + 3.5, y, 11.49, "CMS", "OUTP", -1)
+    stick.capacitor(half - 3.5 - 11.49, y, 11.49, "CMS", "OUTN", 1)
+    y += 15.0
+
+    # Draw the resistors: nulling pair, sense chains and the reference divider
+    y = stick.resistor_chain(y, 7.47, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
+    y = stick.resistor_chain(y + 1.0, 7.47, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
+    y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTP", "SP1", "SP2", "SP3", "SP4", "SP5", "CMS"],
+                             {"OUTP": -1, "CMS": -1})
+    y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTN", "SN1", "SN2", "SN3", "SN4", "SN5", "CMS"],
+                             {"OUTN": 1, "CMS": 1})
+    y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["VDD", "RA1", "RA2", "REF", "RB1", "RB2", "VSS"],
+                             {"VDD": -1, "REF": 1, "VSS": -1})
+    y += 2.0
+
+    # Draw the NMOS rows between ptap strips
+    y = stick.tap("ptap1", y, "VSS") + 0.6
+    for row in OPAMP1_NMOS_ROWS:
+        if row == "pair":
+            y = opamp1_pair(stick, y)
+            continue
+        left, right, left_size, right_size = row
+        y = opamp1_row(stick, "nmos", y, left, right, left_size, right_size)
+        y = stick.tap("ptap1", y, "VSS") + 0.6
+
+    # Draw the PMOS rows in one n-well
+    y_well = y + 1.5
+    y = y_well + 1.0
+    y = stick.tap("ntap1", y, "VDD") + 0.6
+    for left, right, left_size, right_size in OPAMP1_PMOS_ROWS:
+        y = opamp1_row(stick, "pmos", y, left, right, left_size, right_size)
+        y = stick.tap("ntap1", y, "VDD") + 0.6
+    rect(cell, "NWell", -half - 0.5, y_well, half + 0.5, y + 0.4)
+
+    # Route and label the ports on their left columns
+    spans, _ = stick.route()
+    for net in OPAMP1_PORTS:
+        side = -1 if (net, -1) in spans else 1
+        x = stick.columns[(net, side)]
+        low, _ = spans[(net, side)]
+        width = SUPPLY_WIDTH if net in ("VDD", "VSS") else BAR_WIDTH
+        pin(cell, "Metal3", net, x - width / 2, low - 0.15, x + width / 2, low + 0.45)
+
 
 # Core placement (integrator1)
 
