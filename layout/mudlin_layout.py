@@ -283,7 +283,7 @@ def comparator(cell):
 
 # Rows of devices whose terminals leave as Metal2 bars, one Metal3 column a net and side
 METAL_PAD = 0.2
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.5
 SUPPLY_WIDTH = 2.0
 BAR_WIDTH = 0.3
 
@@ -319,13 +319,20 @@ class Stick:
         self.exits = []
         self.columns = {}
 
-    def place_columns(self, supplies=("VDD", "VSS")):
-        """One column a net and side, signal nets nearest the rows and supplies outside, as first used."""
-        for side in (-1, 1):
-            nets = []
-            for net, exit_side, _, _ in self.exits:
-                if exit_side == side and net not in nets:
-                    nets.append(net)
+    def place_columns(self, swap, supplies=("VDD", "VSS")):
+        """One column a net and side, signal nets nearest the rows and supplies outside.
+
+        The right side takes the left side's order with the P and N nets swapped, so that each net of a
+        differential pair sees the same neighbours as its twin.
+        """
+        used = {side: [] for side in (-1, 1)}
+        for net, side, _, _ in self.exits:
+            if net not in used[side]:
+                used[side].append(net)
+        mirrored = [swap.get(net, net) for net in used[-1]]
+        orders = {-1: used[-1], 1: [net for net in mirrored if net in used[1]] +
+                  [net for net in used[1] if net not in mirrored]}
+        for side, nets in orders.items():
             nets = [net for net in nets if net not in supplies] + [net for net in supplies if net in nets]
             edge = side * (self.half + 2.0)
             for net in nets:
@@ -474,9 +481,9 @@ class Stick:
             self.exit(net, side, x, middle)
         return y + width
 
-    def route(self):
+    def route(self, swap):
         """Draw the exits and the columns, and join the columns of a net on both sides."""
-        self.place_columns()
+        self.place_columns(swap)
         spans = {}
         for net, side, x, y in self.exits:
             column = self.columns[(net, side)]
@@ -609,7 +616,8 @@ def opamp1(cell):
     rect(cell, "NWell", -half - 0.5, y_well, half + 0.5, y + 0.4)
 
     # Route and label the ports on their left columns
-    spans, _ = stick.route()
+    swap = {"XP": "XN", "OUTP": "OUTN", "ZP": "ZN", "INP": "INN", "CMC": "CD", "CMG": "REF"}
+    spans, _ = stick.route({**swap, **{value: key for key, value in swap.items()}})
     for net in OPAMP1_PORTS:
         side = -1 if (net, -1) in spans else 1
         x = stick.columns[(net, side)]
