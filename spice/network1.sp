@@ -18,11 +18,68 @@ XRDN4 DN3 SUMN VSS rppd w=2u l=77.11u b=0 ; fourth unit
 
 * Resonator T network
 * The shunt leg is bridged between the sides, never tied to a rail, so it acts on the differential signal only.
-XRAP RESP MIDP VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm from integrator 2
-XRBP MIDP SUMP VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm at the virtual ground keeps its noise gain low
-XRAN RESN MIDN VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm, n side
-XRBN MIDN SUMN VSS rppd w=0.5u l=984.34u b=0 ; 500 kohm arm, n side
-XRBR MIDP MIDN VSS rppd w=0.5u l=660.51u b=0 ; 336 kohm bridge makes the T worth 2.49 Mohm, gr = 6.4e-4
+* Each leg is a chain of straight units whose lengths leave 140 ohm of end resistance per unit, so every leg
+* keeps the value of its single 984.34 um (or 660.51 um) resistor.
+XRAP01 RESP AP1 VSS rppd w=0.5u l=81.78u b=0 ; 500 kohm arm from integrator 2, 12 units
+XRAP02 AP1 AP2 VSS rppd w=0.5u l=81.78u b=0
+XRAP03 AP2 AP3 VSS rppd w=0.5u l=81.78u b=0
+XRAP04 AP3 AP4 VSS rppd w=0.5u l=81.78u b=0
+XRAP05 AP4 AP5 VSS rppd w=0.5u l=81.78u b=0
+XRAP06 AP5 AP6 VSS rppd w=0.5u l=81.78u b=0
+XRAP07 AP6 AP7 VSS rppd w=0.5u l=81.78u b=0
+XRAP08 AP7 AP8 VSS rppd w=0.5u l=81.78u b=0
+XRAP09 AP8 AP9 VSS rppd w=0.5u l=81.78u b=0
+XRAP10 AP9 AP10 VSS rppd w=0.5u l=81.78u b=0
+XRAP11 AP10 AP11 VSS rppd w=0.5u l=81.78u b=0
+XRAP12 AP11 MIDP VSS rppd w=0.5u l=81.78u b=0
+XRBP01 MIDP BP1 VSS rppd w=0.5u l=75.465u b=0 ; 500 kohm arm at the virtual ground keeps its noise gain low, 13 units
+XRBP02 BP1 BP2 VSS rppd w=0.5u l=75.465u b=0
+XRBP03 BP2 BP3 VSS rppd w=0.5u l=75.465u b=0
+XRBP04 BP3 BP4 VSS rppd w=0.5u l=75.465u b=0
+XRBP05 BP4 BP5 VSS rppd w=0.5u l=75.465u b=0
+XRBP06 BP5 BP6 VSS rppd w=0.5u l=75.465u b=0
+XRBP07 BP6 BP7 VSS rppd w=0.5u l=75.465u b=0
+XRBP08 BP7 BP8 VSS rppd w=0.5u l=75.465u b=0
+XRBP09 BP8 BP9 VSS rppd w=0.5u l=75.465u b=0
+XRBP10 BP9 BP10 VSS rppd w=0.5u l=75.465u b=0
+XRBP11 BP10 BP11 VSS rppd w=0.5u l=75.465u b=0
+XRBP12 BP11 BP12 VSS rppd w=0.5u l=75.465u b=0
+XRBP13 BP12 SUMP VSS rppd w=0.5u l=75.465u b=0
+XRAN01 RESN AN1 VSS rppd w=0.5u l=81.78u b=0 ; 500 kohm arm, n side
+XRAN02 AN1 AN2 VSS rppd w=0.5u l=81.78u b=0
+XRAN03 AN2 AN3 VSS rppd w=0.5u l=81.78u b=0
+XRAN04 AN3 AN4 VSS rppd w=0.5u l=81.78u b=0
+XRAN05 AN4 AN5 VSS rppd w=0.5u l=81.78u b=0
+XRAN06 AN5 AN6 VSS rppd w=0.5u l=81.78u b=0
+XRAN07 AN6 AN7 VSS rppd w=0.5u l=81.78u b=0
+XRAN08 AN7 AN8 VSS rppd w=0.5u l=81.78u b=0
+XRAN09 AN8 AN9 VSS rppd w=0.5u l=81.78u b=0
+XRAN10 AN9 AN10 VSS rppd w=0.5u l=81.78u b=0
+XRAN11 AN10 AN11 VSS rppd w=0.5u l=81.78u b=0
+XRAN12 AN11 MIDN VSS rppd w=0.5u l=81.78u b=0
+XRBN01 MIDN BN1 VSS rppd w=0.5u l=75.465u b=0 ; 500 kohm arm, n side
+XRBN02 BN1 BN2 VSS rppd w=0.5u l=75.465u b=0
+XRBN03 BN2 BN3 VSS rppd w=0.5u l=75.465u b=0
+XRBN04 BN3 BN4 VSS rppd w=0.5u l=75.465u b=0
+XRBN05 BN4 BN5 VSS rppd w=0.5u l=75.465u b=0
+XRBN06 BN5 BN6 VSS rppd w=0.5u l=75.465u b=0
+XRBN07 BN6 BN7 VSS rppd w=0.5u l=75.465u b=0
+XRBN08 BN7 BN8 VSS rppd w=0.5u l=75.465u b=0
+XRBN09 BN8 BN9 VSS rppd w=0.5u l=75.465u b=0
+XRBN10 BN9 BN10 VSS rppd w=0.5u l=75.465u b=0
+XRBN11 BN10 BN11 VSS rppd w=0.5u l=75.465u b=0
+XRBN12 BN11 BN12 VSS rppd w=0.5u l=75.465u b=0
+XRBN13 BN12 SUMN VSS rppd w=0.5u l=75.465u b=0
+XRBR01 MIDP BR1 VSS rppd w=0.5u l=65.805u b=0 ; 336 kohm bridge makes the T worth 2.49 Mohm, gr = 6.4e-4, 10 units
+XRBR02 BR1 BR2 VSS rppd w=0.5u l=65.805u b=0
+XRBR03 BR2 BR3 VSS rppd w=0.5u l=65.805u b=0
+XRBR04 BR3 BR4 VSS rppd w=0.5u l=65.805u b=0
+XRBR05 BR4 BR5 VSS rppd w=0.5u l=65.805u b=0
+XRBR06 BR5 BR6 VSS rppd w=0.5u l=65.805u b=0
+XRBR07 BR6 BR7 VSS rppd w=0.5u l=65.805u b=0
+XRBR08 BR7 BR8 VSS rppd w=0.5u l=65.805u b=0
+XRBR09 BR8 BR9 VSS rppd w=0.5u l=65.805u b=0
+XRBR10 BR9 MIDN VSS rppd w=0.5u l=65.805u b=0
 
 * Idle-plate reference for both trim banks, a third of the DAC swing
 * Idle plates at VSS left the NMOS switches at zero gate-source voltage, and their leakage mismatch gave up to
@@ -110,13 +167,4 @@ XCN30 OUTN SUMN cap_cmim w=10.15u l=10.15u
 XCN31 OUTN SUMN cap_cmim w=10.15u l=10.15u
 XCN32 OUTN SUMN cap_cmim w=10.15u l=10.15u
 XCN33 OUTN SUMN cap_cmim w=10.15u l=10.15u
-
-* Wire estimates
-CWSP SUMP VSS 20f ; virtual ground routing across the cap array
-CWSN SUMN VSS 20f
-CWOP OUTP VSS 30f ; output routing to both banks
-CWON OUTN VSS 30f
-CWMP MIDP VSS 5f
-CWMN MIDN VSS 5f
-CWREF REF VSS 10f ; route to both trim banks
 .ends

@@ -66,21 +66,4 @@ XP4 plate4 T4B SUM SUM sg13_lv_pmos w=384u l=0.13u ng=128 as=73.86p ad=72.96p ps
 XS4 plate4 T4B REF VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
 XIP4 T4B T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static gate drive, near minimum
 XIN4 T4B T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate drive, near minimum
-
-* wire estimates
-CW0 plate0 VSS 1.5f ; wire estimate, bottom plate and route
-CW1 plate1 VSS 2f ; wire estimate, bottom plate and route
-CW2 plate2 VSS 3f ; wire estimate, bottom plate and route
-CW3 plate3 VSS 5f ; wire estimate, bottom plate and route
-CW4 plate4 VSS 9f ; wire estimate, bottom plate and route
-CWG0 T0B VSS 3f ; wire estimate, gate line
-CWG1 T1B VSS 3f ; wire estimate, gate line
-CWG2 T2B VSS 3f ; wire estimate, gate line
-CWG3 T3B VSS 3f ; wire estimate, gate line
-CWG4 T4B VSS 3f ; wire estimate, gate line
-CWS SUM VSS 15f ; wire estimate, SUM route
-CWO OUT VSS 10f ; wire estimate, top-plate route
-
-* The PMOS n-well sits on SUM, and its junction to the substrate is not in the MOS model.
-CWN SUM VSS 70f ; n-well estimate, about 0.1 fF/um^2
 .ends
