@@ -97,3 +97,23 @@ Ideal bias currents in the op-amp benches
 -----------------------------------------
 
 The op-amp, PSRR and noise benches first fed each op-amp 10 µA from an ideal source, which hid the spread of the constant-gm reference (6.4 µA at slow, 14.6 µA at fast). With the real bias block in the benches, opamp1's GBW at slow fell from 58.6 to 41.0 MHz, its CMFB margin at fast from 56.1 to 55.1 degrees, and opamp2's GBW at slow to 39.5 MHz, below its 40 MHz target (hand runs of the opamp1 and opamp2 benches at tt, slow and fast). Every locked row is still met. The benches now use the bias block, and the opamp2 GBW shortfall is on the pending list.
+
+Vias off the 5 nm grid in the passive arrays
+--------------------------------------------
+
+The first GDS of network1 and trim_bank1 failed the offgrid rule for Via3 (272 and 72 places), because the rows of vias along a wire were spaced by an even division of its length. Every via and contact of these cells is now centred on the 5 nm grid, and both cells pass the kit's deck (``signoff run`` with drc on a configuration of the two cells).
+
+Edge dummies of the unit MIM arrays
+-----------------------------------
+
+The ring of dummy units around the C1 and trim arrays has its TopMetal1 on the array's own output net, so that the output plate can leave the array over the ring. Each dummy's bottom plate is also tied to that net, through a row of TopVia1 on a Metal5 extension outside the ring, or through a short Metal4 stub for the spare unit of trim_bank1. LVS then drops every dummy as shorted (17 a side in network1, 23 in trim_bank1), so you must not add them to the subcircuits. Note that the extracted netlists keep them, with both plates on one net.
+
+Fringe capacitance of the drawn units
+-------------------------------------
+
+The extraction adds 2.7 to 2.9 fF of wiring capacitance from the top plate to each unit's bottom plate, on top of the 156.2 fF of the cap_cmim model. C1 grows by 92 fF a side and every trim bit by about the same share, so the integrator 1 unity-gain frequency at code 16 falls from 1.947 to 1.914 MHz at tt (integrator bench, schematic against drawn). The code table follows the units, with a worst error of 1.91% drawn against 1.96% schematic. Bit 0 carries about 4 fF more than its share, because its plate line runs under the spare dummy and the bottom row of the ring.
+
+Extracted trim banks slow the integrator bench
+----------------------------------------------
+
+With network1 and trim_bank1 extracted, the integrator bench took 5 min 11 s at tt against 32 s on the schematics. The extraction splits every switch into one device per finger (31 units give over 400 transistors a bank) and adds about 660 coupling capacitors. This is over the one-minute budget of a block bench and is not fixed yet.
