@@ -676,7 +676,15 @@ def network1(cell):
 TRIM_COLUMNS = 8
 COLUMN_BITS = (4, 3, 4, 2, None, 4, 3, 4)
 MIXED = COLUMN_BITS.index(None)
-TRIM_SLICES = ((4, 192, 64), (3, 192, 64), (2, 96, 32), (1, 48, 16), (0, 24, 8))
+# Switches of each bit as (total width, fingers): transmission-gate PMOS and NMOS, idle NMOS.
+# The gates are static, so the fingers are tall and few: the extraction makes one device a finger.
+TRIM_SWITCHES = {
+    4: ((384, 4), (208, 4), (32, 2)),
+    3: ((192, 2), (104, 2), (16, 1)),
+    2: ((96, 1), (52, 1), (8, 1)),
+    1: ((48, 1), (26, 1), (4, 1)),
+    0: ((24, 1), (13, 1), (2, 1)),
+}
 
 
 def plate_bus_y(bit):
@@ -722,44 +730,55 @@ def trim_bank1(cell):
     zones = [(stripe_x(column, slot), stripe_x(column, slot) + STRIPE_WIDTH)
              for entries in stripes.values() for column, slot in entries]
 
-    # Switch bands under the array, one slice a bit
-    ntap_sum = -18.0
-    band = {"pmos": -22.8, "pmos2": -28.6, "nmos": -34.5, "idle": -39.2, "inv_n": -43.4, "inv_p": -47.5}
-    ptap_y, ntap_vdd = -42.0, -50.5
-    bottom = -51.0
+    # Switch bands under the array, one slice a bit, device bottoms aligned in each band
+    def finger(entry):
+        return max(width / fingers for width, fingers in entry)
+
+    switches = [TRIM_SWITCHES[bit] for bit in sorted(TRIM_SWITCHES, reverse=True)]
+    pmos_top = -17.5
+    band = {"pmos": pmos_top - finger([pmos for pmos, _, _ in switches])}
+    ntap_sum = band["pmos"] - 2.7
+    band["nmos"] = ntap_sum - 0.24 - 2.4 - finger([nmos for _, nmos, _ in switches])
+    ptap_switch = band["nmos"] - 2.9
+    band["idle"] = ptap_switch - 1.6 - finger([idle for _, _, idle in switches])
+    ptap_y = band["idle"] - 2.8
+    band["inv_n"] = band["idle"] - 4.2
+    band["inv_p"] = band["idle"] - 8.3
+    ntap_vdd = band["idle"] - 11.3
+    bottom = band["idle"] - 11.8
     x = 0.5
     slices = []
-    for bit, pmos_w, pmos_ng in TRIM_SLICES:
-        width = 0.51 * pmos_ng + 0.3
+    for bit in sorted(TRIM_SWITCHES, reverse=True):
+        devices = TRIM_SWITCHES[bit]
+        width = max(0.51 * fingers + 0.3 for _, fingers in devices)
         plate_x = x + 0.5
         while not clear_of_stripes(plate_x, zones):
             plate_x += 0.25
-        slices.append((bit, pmos_w, pmos_ng, x, plate_x, plate_x + 1.0, plate_x + 2.0))
-        x += width + 1.6
-    switch_right = x - 1.6
+        slices.append((bit, devices, x, plate_x, plate_x + 1.0, plate_x + 2.0))
+        x = max(x + width + 2.2, plate_x + 2.2) + 1.0
+    switch_right = x - 1.0
     trunk = {"SUM": switch_right + 1.8, "VSS": switch_right + 3.3, "VDD": switch_right + 4.8}
 
     rails = {name: [] for name in ("SUM", "REF", "VSS", "VDD")}
-    for bit, pmos_w, pmos_ng, x, plate_x, bar_x, drive_x in slices:
-        units = 2 ** bit
+    wells = []
+    for bit, ((pmos_w, pmos_ng), (nmos_w, nmos_ng), (idle_w, idle_ng)), x, plate_x, bar_x, drive_x in slices:
         reach = ((), (plate_x,))
-        devices = []
 
         # Transmission gate and idle switch
-        if bit == 4:
-            upper = mos(cell, "pmos", x, band["pmos"], pmos_w, pmos_ng, (bar_x,), reach)
-            lower = mos(cell, "pmos", x, band["pmos2"], pmos_w, pmos_ng, (bar_x,), reach)
-            devices += [(upper, "SUM", bar_x), (lower, "SUM", bar_x)]
-        else:
-            upper = mos(cell, "pmos", x, band["pmos"], pmos_w, pmos_ng, (bar_x,), reach)
-            devices.append((upper, "SUM", bar_x))
-        nmos = mos(cell, "nmos", x, band["nmos"], 13 * units, 4 * units, (drive_x,), reach)
-        idle = mos(cell, "nmos", x, band["idle"], 2 * units, units, (bar_x,), reach)
-        devices += [(nmos, "SUM", drive_x), (idle, "REF", bar_x)]
+        upper = mos(cell, "pmos", x, band["pmos"], pmos_w, pmos_ng, (bar_x,), reach)
+        nmos = mos(cell, "nmos", x, band["nmos"], nmos_w, nmos_ng, (drive_x,), reach)
+        idle = mos(cell, "nmos", x, band["idle"], idle_w, idle_ng, (bar_x,), reach)
+        devices = [(upper, "SUM", bar_x), (nmos, "SUM", drive_x), (idle, "REF", bar_x)]
         for placed, rail, gate_x in devices:
             rails[rail].append(placed)
             stack(cell, plate_x, placed["b"], "Metal2", "Metal4")
             stack(cell, gate_x, placed["gate"], "Metal1", "Metal4")
+
+        # Tie the well beside the PMOS, whose tall fingers reach beyond the latch-up distance of the tap below
+        tap_x = x + 0.51 * pmos_ng + 0.9
+        device(cell, "ntap1", tap_x, ntap_sum + 1.3, w="1u", l=f"{upper['top'] - 0.5 - ntap_sum - 1.3:.2f}u")
+        rect(cell, "Metal1", tap_x + 0.08, ntap_sum + 0.5, tap_x + 0.92, ntap_sum + 1.6)
+        wells.append((x - 0.5, upper["top"] + 0.31, tap_x + 1.3))
 
         # Gate-drive inverter
         inverter_reach = ((), (bar_x,))
@@ -791,11 +810,16 @@ def trim_bank1(cell):
                 xs += [entry - 0.2, entry + 0.2]
         bus(cell, min(xs), max(xs), plate_bus_y(bit))
 
-    # Wells and taps
-    rect(cell, "NWell", 0.0, band["pmos2"] - 0.31, switch_right + 0.5, ntap_sum + 1.24)
+    # Wells and taps, the SUM well stepped down with the shorter PMOS
+    well_bottom = ntap_sum - 0.24
+    for index, (left, top, tap_right) in enumerate(wells):
+        right = wells[index + 1][0] if index + 1 < len(wells) else switch_right + 0.5
+        rect(cell, "NWell", 0.0 if index == 0 else left, well_bottom, max(right, tap_right), top)
     rect(cell, "NWell", 0.0, ntap_vdd - 0.24, switch_right + 0.5, band["inv_p"] + 0.91)
     tap_rails = {}
-    for kind, y, net in (("ntap1", ntap_sum, "SUM"), ("ptap1", ptap_y, "VSS"), ("ntap1", ntap_vdd, "VDD")):
+    taps = (("ntap1", ntap_sum, "SUM"), ("ptap1", ptap_switch, "VSS"), ("ptap1", ptap_y, "VSS"),
+            ("ntap1", ntap_vdd, "VDD"))
+    for kind, y, net in taps:
         tap_strip(cell, kind, 0.5, switch_right, y)
         middle = y + 0.5
         for index in range(int((switch_right - 1.0) / 2.0)):

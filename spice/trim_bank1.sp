@@ -1,10 +1,12 @@
 * trim_bank1: 5-bit binary cap_cmim bank, transmission gates on the virtual-ground side
 .subckt trim_bank1 VDD VSS OUT SUM REF T0 T1 T2 T3 T4
+* The switch gates are static, so each switch is drawn as a few tall fingers, because the extraction
+* makes one device a finger and the extracted bank sets the integrator bench time.
 
 * bit 0, 1 unit
 XC0_0 OUT plate0 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
-XN0 SUM T0 plate0 VSS sg13_lv_nmos w=13u l=0.13u ng=4 as=3.445p ad=2.47p ps=21.62u pd=14.52u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
-XP0 plate0 T0B SUM SUM sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
+XN0 SUM T0 plate0 VSS sg13_lv_nmos w=13u l=0.13u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
+XP0 plate0 T0B SUM SUM sg13_lv_pmos w=24u l=0.13u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
 XS0 plate0 T0B REF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
 XIP0 T0B T0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static gate drive, near minimum
 XIN0 T0B T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate drive, near minimum
@@ -12,9 +14,9 @@ XIN0 T0B T0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 * bit 1, 2 units
 XC1_0 OUT plate1 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC1_1 OUT plate1 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
-XN1 SUM T1 plate1 VSS sg13_lv_nmos w=26u l=0.13u ng=8 as=5.915p ad=4.94p ps=36.14u pd=29.04u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
-XP1 plate1 T1B SUM SUM sg13_lv_pmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
-XS1 plate1 T1B REF VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
+XN1 SUM T1 plate1 VSS sg13_lv_nmos w=26u l=0.13u ng=1 as=8.84p ad=8.84p ps=52.68u pd=52.68u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
+XP1 plate1 T1B SUM SUM sg13_lv_pmos w=48u l=0.13u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
+XS1 plate1 T1B REF VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
 XIP1 T1B T1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static gate drive, near minimum
 XIN1 T1B T1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate drive, near minimum
 
@@ -23,9 +25,9 @@ XC2_0 OUT plate2 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with i
 XC2_1 OUT plate2 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC2_2 OUT plate2 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC2_3 OUT plate2 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
-XN2 SUM T2 plate2 VSS sg13_lv_nmos w=52u l=0.13u ng=16 as=10.855p ad=9.88p ps=65.18u pd=58.08u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
-XP2 plate2 T2B SUM SUM sg13_lv_pmos w=96u l=0.13u ng=32 as=19.14p ad=18.24p ps=114.76u pd=108.16u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
-XS2 plate2 T2B REF VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
+XN2 SUM T2 plate2 VSS sg13_lv_nmos w=52u l=0.13u ng=1 as=17.68p ad=17.68p ps=104.68u pd=104.68u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
+XP2 plate2 T2B SUM SUM sg13_lv_pmos w=96u l=0.13u ng=1 as=32.64p ad=32.64p ps=192.68u pd=192.68u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
+XS2 plate2 T2B REF VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
 XIP2 T2B T2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static gate drive, near minimum
 XIN2 T2B T2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate drive, near minimum
 
@@ -38,9 +40,9 @@ XC3_4 OUT plate3 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with i
 XC3_5 OUT plate3 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC3_6 OUT plate3 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC3_7 OUT plate3 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
-XN3 SUM T3 plate3 VSS sg13_lv_nmos w=104u l=0.13u ng=32 as=20.735p ad=19.76p ps=123.26u pd=116.16u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
-XP3 plate3 T3B SUM SUM sg13_lv_pmos w=192u l=0.13u ng=64 as=37.38p ad=36.48p ps=222.92u pd=216.32u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
-XS3 plate3 T3B REF VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
+XN3 SUM T3 plate3 VSS sg13_lv_nmos w=104u l=0.13u ng=2 as=19.76p ad=35.36p ps=104.76u pd=209.36u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
+XP3 plate3 T3B SUM SUM sg13_lv_pmos w=192u l=0.13u ng=2 as=65.28p ad=36.48p ps=385.36u pd=192.76u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
+XS3 plate3 T3B REF VSS sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
 XIP3 T3B T3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static gate drive, near minimum
 XIN3 T3B T3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate drive, near minimum
 
@@ -61,9 +63,9 @@ XC4_12 OUT plate4 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with 
 XC4_13 OUT plate4 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC4_14 OUT plate4 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
 XC4_15 OUT plate4 cap_cmim w=10.15u l=10.15u ; 10.15 um square is 156.2 fF with its edge
-XN4 SUM T4 plate4 VSS sg13_lv_nmos w=208u l=0.13u ng=64 as=40.495p ad=39.52p ps=239.42u pd=232.32u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
-XP4 plate4 T4B SUM SUM sg13_lv_pmos w=384u l=0.13u ng=128 as=73.86p ad=72.96p ps=439.24u pd=432.64u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
-XS4 plate4 T4B REF VSS sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
+XN4 SUM T4 plate4 VSS sg13_lv_nmos w=208u l=0.13u ng=4 as=39.52p ad=55.12p ps=209.52u pd=314.12u ; 13 um per unit keeps R*C under 0.4 ns at ss, -40 C, 1.08 V
+XP4 plate4 T4B SUM SUM sg13_lv_pmos w=384u l=0.13u ng=4 as=101.76p ad=72.96p ps=578.12u pd=385.52u ; 24 um per unit, bulk on SUM to shed the body effect at high SUM
+XS4 plate4 T4B REF VSS sg13_lv_nmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 2 um per unit holds an idle plate at REF within 0.3 ns at ss, -40 C, 1.08 V
 XIP4 T4B T4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static gate drive, near minimum
 XIN4 T4B T4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate drive, near minimum
 .ends
