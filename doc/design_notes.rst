@@ -127,3 +127,43 @@ Extracted trim banks slow the integrator bench
 ----------------------------------------------
 
 With network1 and trim_bank1 extracted, the integrator bench took 5 min 11 s at tt against 32 s on the schematics. The extraction splits every switch into one device per finger (31 units give over 400 transistors a bank) and adds about 660 coupling capacitors. This is over the one-minute budget of a block bench and is not fixed yet.
+
+Trim switches redrawn with a few tall fingers
+---------------------------------------------
+
+The switch gates of trim_bank1 are static, so their gate resistance does not matter, and each switch is now drawn with at most four fingers up to 96 µm tall. Every bit keeps the total width and length of its devices, so its on-resistance is unchanged. The extracted bank holds 34 transistors and 122 wiring capacitors instead of about 413 transistors and 660 capacitors. With network1 and trim_bank1 extracted, the integrator bench now takes 58 s at tt, against 5 min 11 s before and 32 s on the schematics. The unity-gain frequency of integrator 1 at code 16 is 1.915 MHz and the worst code-table error is 1.90% (integrator bench, tt). The trim_leakage bench at fast with 10 mismatch samples gave 6.5 to 7.1 nA per side and at most 0.0053 mV of input offset, against 4.4 nA and 0.0010 mV with the old fingers, because the long stripes carry more junction perimeter.
+
+| device | bit 4 | bit 3 | bit 2 | bit 1 | bit 0 |
+|---|---|---|---|---|---|
+| PMOS, fingers x height (µm) | 4 x 96 | 2 x 96 | 1 x 96 | 1 x 48 | 1 x 24 |
+| NMOS | 4 x 52 | 2 x 52 | 1 x 52 | 1 x 26 | 1 x 13 |
+| idle NMOS | 2 x 16 | 1 x 16 | 1 x 8 | 1 x 4 | 1 x 2 |
+
+The inverters stay at one finger. Note that the switches now stand 186 µm tall under the array, against 34 µm before, while the bank keeps its width of 110 µm, so it still abuts network1 at the array.
+
+Tall PMOS fingers beyond the latch-up distance
+----------------------------------------------
+
+With the n-well tap only under the PMOS row, the kit's deck flagged LU.a in five places, because the tops of the 96 µm fingers lie more than 20 µm from the tap. Each PMOS now has a vertical ntap1 strip beside it over its full height, and the bank passes DRC and LVS again. The vertical strips stop 0.3 µm short of the horizontal tap and are joined to it on Metal1, because overlapping tap cells put their contacts too close together (Cnt.b, CntB.b2).
+
+n-well on the virtual ground
+----------------------------
+
+The PMOS switches sit in an n-well tied to SUM. Its junction to the substrate is not in the C-only extraction, so neither its capacitance nor its leakage is simulated. The well is 1711 µm^2 with a perimeter of 243 µm in each bank (1248 µm^2 before the redraw).
+
+Core placement
+--------------
+
+integrator1 places network1 at the origin, the N-side trim_bank1 at (204, 0) and the P-side one mirrored about the y axis at (-1.85, 0), so that their TopMetal1 plates abut into OUTP and OUTN inside one dummy ring. opamp1 is placed above the array, centred on it, with its position taken from its bounding box and its port labels. The leaves are wired with straight routes on Metal3 to Metal5, as follows.
+
+| net | route |
+|---|---|
+| OUTP, OUTN | Metal4 from the op-amp column down to the dummy strip over the array, Via4 onto its Metal5 |
+| SUMP, SUMN | the outer C1 stripe extended on Metal4 to the inverting input column, SUMN to the mirrored INP column on the right, so both routes have the same shape |
+| SUMP, SUMN to the banks | Metal5 from each bank's SUM trunk to the network1 riser, under the array's dummy row |
+| CM | Metal4 from the CMG column bottom across to the CMS column |
+| VDD, VSS | from the op-amp columns around the P bank on Metal4 and Metal5 to buses under both banks |
+| REF | Metal5 from network1 to a stub beside each bank's REF rail |
+| T0 to T4 | Metal5 buses under both banks |
+
+integrator1 passes the kit's DRC deck (a throw-away analog configuration of integrator1 alone). LVS with the four cells fails in opamp1 only, because its stick layout has other device sizes than spice/opamp1.sp, and that schematic still holds its wire estimates and lacks the CMS and CMG ports. signoff compares integrator1 flat, so it reports the same opamp1 differences under XAMP. In the flat extraction the C1 bottom plates reach the gates of the input pair and the bulks of the trim PMOS on each side, and the 40 dummy units of each side are shorted, as expected.
