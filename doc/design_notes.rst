@@ -131,13 +131,15 @@ With network1 and trim_bank1 extracted, the integrator bench took 5 min 11 s at 
 Trim switches redrawn with a few tall fingers
 ---------------------------------------------
 
-The switch gates of trim_bank1 are static, so their gate resistance does not matter, and each switch is now drawn with at most four fingers up to 96 µm tall. Every bit keeps the total width and length of its devices, so its on-resistance is unchanged. The extracted bank holds 34 transistors and 122 wiring capacitors instead of about 413 transistors and 660 capacitors. With network1 and trim_bank1 extracted, the integrator bench now takes 58 s at tt, against 5 min 11 s before and 32 s on the schematics. The unity-gain frequency of integrator 1 at code 16 is 1.915 MHz and the worst code-table error is 1.90% (integrator bench, tt). The trim_leakage bench at fast with 10 mismatch samples gave 6.5 to 7.1 nA per side and at most 0.0053 mV of input offset, against 4.4 nA and 0.0010 mV with the old fingers, because the long stripes carry more junction perimeter.
+The switch gates of trim_bank1 are static, so their gate resistance does not matter, and each switch is now drawn with at most four fingers up to 96 µm tall. Every bit keeps the total width and length of its devices, so its on-resistance is unchanged. The extracted bank holds 34 transistors and 122 wiring capacitors instead of about 413 transistors and 660 capacitors. With network1 and trim_bank1 extracted, the integrator bench now takes 58 s at tt, against 5 min 11 s before and 32 s on the schematics. The unity-gain frequency of integrator 1 at code 16 is 1.915 MHz and the worst code-table error is 1.90% (integrator bench, tt). The trim_leakage bench at fast with 10 mismatch samples gave 6.5 to 7.1 nA per side and at most 0.0053 mV of input offset, against 4.4 nA and 0.0010 mV with the old fingers. The SUM side of the NMOS switches now carries more junction area and perimeter in the netlist, which is the likely cause.
 
-| device | bit 4 | bit 3 | bit 2 | bit 1 | bit 0 |
-|---|---|---|---|---|---|
-| PMOS, fingers x height (µm) | 4 x 96 | 2 x 96 | 1 x 96 | 1 x 48 | 1 x 24 |
-| NMOS | 4 x 52 | 2 x 52 | 1 x 52 | 1 x 26 | 1 x 13 |
-| idle NMOS | 2 x 16 | 1 x 16 | 1 x 8 | 1 x 4 | 1 x 2 |
+===============================  ======  ======  ======  ======  ======
+fingers x height (µm)            bit 4   bit 3   bit 2   bit 1   bit 0
+===============================  ======  ======  ======  ======  ======
+PMOS                             4 x 96  2 x 96  1 x 96  1 x 48  1 x 24
+NMOS                             4 x 52  2 x 52  1 x 52  1 x 26  1 x 13
+idle NMOS                        2 x 16  1 x 16  1 x 8   1 x 4   1 x 2
+===============================  ======  ======  ======  ======  ======
 
 The inverters stay at one finger. Note that the switches now stand 186 µm tall under the array, against 34 µm before, while the bank keeps its width of 110 µm, so it still abuts network1 at the array.
 
@@ -156,14 +158,24 @@ Core placement
 
 integrator1 places network1 at the origin, the N-side trim_bank1 at (204, 0) and the P-side one mirrored about the y axis at (-1.85, 0), so that their TopMetal1 plates abut into OUTP and OUTN inside one dummy ring. opamp1 is placed above the array, centred on it, with its position taken from its bounding box and its port labels. The leaves are wired with straight routes on Metal3 to Metal5, as follows.
 
-| net | route |
-|---|---|
-| OUTP, OUTN | Metal4 from the op-amp column down to the dummy strip over the array, Via4 onto its Metal5 |
-| SUMP, SUMN | the outer C1 stripe extended on Metal4 to the inverting input column, SUMN to the mirrored INP column on the right, so both routes have the same shape |
-| SUMP, SUMN to the banks | Metal5 from each bank's SUM trunk to the network1 riser, under the array's dummy row |
-| CM | Metal4 from the CMG column bottom across to the CMS column |
-| VDD, VSS | from the op-amp columns around the P bank on Metal4 and Metal5 to buses under both banks |
-| REF | Metal5 from network1 to a stub beside each bank's REF rail |
-| T0 to T4 | Metal5 buses under both banks |
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - route
+   * - OUTP, OUTN
+     - Metal4 from the op-amp column down to the dummy strip over the array, Via4 onto its Metal5
+   * - SUMP, SUMN
+     - the outer C1 stripe extended on Metal4 to the inverting input column, SUMN to the mirrored INP column on the right, so both routes have the same shape
+   * - SUMP, SUMN to the banks
+     - Metal5 from each bank's SUM trunk to the network1 riser, just below the array
+   * - CM
+     - Metal4 from the CMG column bottom across to the CMS column
+   * - VDD, VSS
+     - from the op-amp columns around the P bank on Metal4 and Metal5 to buses under both banks
+   * - REF
+     - Metal5 from network1 to a stub beside each bank's REF rail
+   * - T0 to T4
+     - Metal5 buses under both banks
 
 integrator1 passes the kit's DRC deck (a throw-away analog configuration of integrator1 alone). LVS with the four cells fails in opamp1 only, because its stick layout has other device sizes than spice/opamp1.sp, and that schematic still holds its wire estimates and lacks the CMS and CMG ports. signoff compares integrator1 flat, so it reports the same opamp1 differences under XAMP. In the flat extraction the C1 bottom plates reach the gates of the input pair and the bulks of the trim PMOS on each side, and the 40 dummy units of each side are shorted, as expected.
