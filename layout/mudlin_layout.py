@@ -1258,7 +1258,8 @@ def wire(cell, name, points, width):
 def metal3_at(cell, point):
     """Whether the cell's own Metal3 covers a point, to check a column found by mirroring."""
     region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), "Metal3")))
-    return not region.interacting(db.Region(db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(0.001))).is_empty()
+    probe = db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(cell.layout().dbu)
+    return not region.interacting(db.Region(probe)).is_empty()
 
 
 @drawn("integrator1")
