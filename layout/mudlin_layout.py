@@ -676,7 +676,15 @@ def network1(cell):
 TRIM_COLUMNS = 8
 COLUMN_BITS = (4, 3, 4, 2, None, 4, 3, 4)
 MIXED = COLUMN_BITS.index(None)
-TRIM_SLICES = ((4, 192, 64), (3, 192, 64), (2, 96, 32), (1, 48, 16), (0, 24, 8))
+# Switches of each bit as (total width, fingers): transmission-gate PMOS and NMOS, idle NMOS.
+# The gates are static, so the fingers are tall and few: the extraction makes one device a finger.
+TRIM_SWITCHES = {
+    4: ((384, 4), (208, 4), (32, 2)),
+    3: ((192, 2), (104, 2), (16, 1)),
+    2: ((96, 1), (52, 1), (8, 1)),
+    1: ((48, 1), (26, 1), (4, 1)),
+    0: ((24, 1), (13, 1), (2, 1)),
+}
 
 
 def plate_bus_y(bit):
@@ -722,44 +730,55 @@ def trim_bank1(cell):
     zones = [(stripe_x(column, slot), stripe_x(column, slot) + STRIPE_WIDTH)
              for entries in stripes.values() for column, slot in entries]
 
-    # Switch bands under the array, one slice a bit
-    ntap_sum = -18.0
-    band = {"pmos": -22.8, "pmos2": -28.6, "nmos": -34.5, "idle": -39.2, "inv_n": -43.4, "inv_p": -47.5}
-    ptap_y, ntap_vdd = -42.0, -50.5
-    bottom = -51.0
+    # Switch bands under the array, one slice a bit, device bottoms aligned in each band
+    def finger(entry):
+        return max(width / fingers for width, fingers in entry)
+
+    switches = [TRIM_SWITCHES[bit] for bit in sorted(TRIM_SWITCHES, reverse=True)]
+    pmos_top = -17.5
+    band = {"pmos": pmos_top - finger([pmos for pmos, _, _ in switches])}
+    ntap_sum = band["pmos"] - 2.7
+    band["nmos"] = ntap_sum - 0.24 - 2.4 - finger([nmos for _, nmos, _ in switches])
+    ptap_switch = band["nmos"] - 2.9
+    band["idle"] = ptap_switch - 1.6 - finger([idle for _, _, idle in switches])
+    ptap_y = band["idle"] - 2.8
+    band["inv_n"] = band["idle"] - 4.2
+    band["inv_p"] = band["idle"] - 8.3
+    ntap_vdd = band["idle"] - 11.3
+    bottom = band["idle"] - 11.8
     x = 0.5
     slices = []
-    for bit, pmos_w, pmos_ng in TRIM_SLICES:
-        width = 0.51 * pmos_ng + 0.3
+    for bit in sorted(TRIM_SWITCHES, reverse=True):
+        devices = TRIM_SWITCHES[bit]
+        width = max(0.51 * fingers + 0.3 for _, fingers in devices)
         plate_x = x + 0.5
         while not clear_of_stripes(plate_x, zones):
             plate_x += 0.25
-        slices.append((bit, pmos_w, pmos_ng, x, plate_x, plate_x + 1.0, plate_x + 2.0))
-        x += width + 1.6
-    switch_right = x - 1.6
+        slices.append((bit, devices, x, plate_x, plate_x + 1.0, plate_x + 2.0))
+        x = max(x + width + 2.2, plate_x + 2.2) + 1.0
+    switch_right = x - 1.0
     trunk = {"SUM": switch_right + 1.8, "VSS": switch_right + 3.3, "VDD": switch_right + 4.8}
 
     rails = {name: [] for name in ("SUM", "REF", "VSS", "VDD")}
-    for bit, pmos_w, pmos_ng, x, plate_x, bar_x, drive_x in slices:
-        units = 2 ** bit
+    wells = []
+    for bit, ((pmos_w, pmos_ng), (nmos_w, nmos_ng), (idle_w, idle_ng)), x, plate_x, bar_x, drive_x in slices:
         reach = ((), (plate_x,))
-        devices = []
 
         # Transmission gate and idle switch
-        if bit == 4:
-            upper = mos(cell, "pmos", x, band["pmos"], pmos_w, pmos_ng, (bar_x,), reach)
-            lower = mos(cell, "pmos", x, band["pmos2"], pmos_w, pmos_ng, (bar_x,), reach)
-            devices += [(upper, "SUM", bar_x), (lower, "SUM", bar_x)]
-        else:
-            upper = mos(cell, "pmos", x, band["pmos"], pmos_w, pmos_ng, (bar_x,), reach)
-            devices.append((upper, "SUM", bar_x))
-        nmos = mos(cell, "nmos", x, band["nmos"], 13 * units, 4 * units, (drive_x,), reach)
-        idle = mos(cell, "nmos", x, band["idle"], 2 * units, units, (bar_x,), reach)
-        devices += [(nmos, "SUM", drive_x), (idle, "REF", bar_x)]
+        upper = mos(cell, "pmos", x, band["pmos"], pmos_w, pmos_ng, (bar_x,), reach)
+        nmos = mos(cell, "nmos", x, band["nmos"], nmos_w, nmos_ng, (drive_x,), reach)
+        idle = mos(cell, "nmos", x, band["idle"], idle_w, idle_ng, (bar_x,), reach)
+        devices = [(upper, "SUM", bar_x), (nmos, "SUM", drive_x), (idle, "REF", bar_x)]
         for placed, rail, gate_x in devices:
             rails[rail].append(placed)
             stack(cell, plate_x, placed["b"], "Metal2", "Metal4")
             stack(cell, gate_x, placed["gate"], "Metal1", "Metal4")
+
+        # Tie the well beside the PMOS, whose tall fingers reach beyond the latch-up distance of the tap below
+        tap_x = x + 0.51 * pmos_ng + 0.9
+        device(cell, "ntap1", tap_x, ntap_sum + 1.3, w="1u", l=f"{upper['top'] - 0.5 - ntap_sum - 1.3:.2f}u")
+        rect(cell, "Metal1", tap_x + 0.08, ntap_sum + 0.5, tap_x + 0.92, ntap_sum + 1.6)
+        wells.append((x - 0.5, upper["top"] + 0.31, tap_x + 1.3))
 
         # Gate-drive inverter
         inverter_reach = ((), (bar_x,))
@@ -791,11 +810,16 @@ def trim_bank1(cell):
                 xs += [entry - 0.2, entry + 0.2]
         bus(cell, min(xs), max(xs), plate_bus_y(bit))
 
-    # Wells and taps
-    rect(cell, "NWell", 0.0, band["pmos2"] - 0.31, switch_right + 0.5, ntap_sum + 1.24)
+    # Wells and taps, the SUM well stepped down with the shorter PMOS
+    well_bottom = ntap_sum - 0.24
+    for index, (left, top, tap_right) in enumerate(wells):
+        right = wells[index + 1][0] if index + 1 < len(wells) else switch_right + 0.5
+        rect(cell, "NWell", 0.0 if index == 0 else left, well_bottom, max(right, tap_right), top)
     rect(cell, "NWell", 0.0, ntap_vdd - 0.24, switch_right + 0.5, band["inv_p"] + 0.91)
     tap_rails = {}
-    for kind, y, net in (("ntap1", ntap_sum, "SUM"), ("ptap1", ptap_y, "VSS"), ("ntap1", ntap_vdd, "VDD")):
+    taps = (("ntap1", ntap_sum, "SUM"), ("ptap1", ptap_switch, "VSS"), ("ptap1", ptap_y, "VSS"),
+            ("ntap1", ntap_vdd, "VDD"))
+    for kind, y, net in taps:
         tap_strip(cell, kind, 0.5, switch_right, y)
         middle = y + 0.5
         for index in range(int((switch_right - 1.0) / 2.0)):
@@ -1179,6 +1203,181 @@ def opamp1(cell):
 
 
 # Core placement (integrator1)
+
+# Routing heights above the array and below the banks, in um from the array top and the bank bottom
+CORE_CHANNEL = {"sum": 1.65, "vss": 4.0, "vdd": 7.0, "opamp": 9.6}
+CORE_TRIM_X = {"n": 204.0, "p": -1.85}
+CORE_SUPPLY_X = {"VSS": -2.8, "VDD": -5.8}
+CORE_SUM_RISE = -16.5
+CORE_T_PITCH = 1.0
+CORE_PORTS = ["VDD", "VSS", "INP", "INN", "DACP", "DACN", "RESP", "RESN", "OUTP", "OUTN", "IBIAS",
+              "T0", "T1", "T2", "T3", "T4"]
+SUPPLY = 2.0
+SIGNAL = 0.6
+
+
+def leaf(layout, name):
+    """Draw a drawn cell into its own cell of this layout."""
+    cell = layout.create_cell(name)
+    CELLS[name](cell)
+    return cell
+
+
+def labels(cell, trans=db.DTrans()):
+    """Port labels of a drawn cell as points, moved by trans."""
+    layout = cell.layout()
+    found = {}
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != PIN_DATATYPE:
+            continue
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            text = shape.dtext
+            found[text.string] = trans * db.DPoint(text.x, text.y)
+    return found
+
+
+def via_block(cell, x, y, bottom, top, size=0.4):
+    """Vias from Metal<bottom> up to Metal<top> at x, y; a pad of 1 um or more gets four cuts a level."""
+    offsets = [(dx, dy) for dx in (-0.3, 0.3) for dy in (-0.3, 0.3)] if size >= 1.0 else [(0.0, 0.0)]
+    for lower in range(bottom, top):
+        for name in (f"Metal{lower}", f"Metal{lower + 1}"):
+            rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        for dx, dy in offsets:
+            cut(cell, f"Via{lower}", x + dx, y + dy)
+
+
+def wire(cell, name, points, width):
+    """A straight Manhattan path through points, square ends."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if y1 == y2:
+            hbar(cell, name, x1, x2, y1, width)
+        else:
+            vbar(cell, name, x1, y1, y2, width)
+
+
+def metal3_at(cell, point):
+    """Whether the cell's own Metal3 covers a point, to check a column found by mirroring."""
+    region = db.Region(cell.begin_shapes_rec(layer(cell.layout(), "Metal3")))
+    probe = db.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(cell.layout().dbu)
+    return not region.interacting(db.Region(probe)).is_empty()
+
+
+@drawn("integrator1")
+def integrator1(cell):
+    layout = cell.layout()
+    network, bank, amp = leaf(layout, "network1"), leaf(layout, "trim_bank1"), leaf(layout, "opamp1")
+
+    # Place the array, the banks on either side and the op-amp above
+    array = network.dbbox()
+    placed = {"net": db.DTrans(), "n": db.DTrans(CORE_TRIM_X["n"], 0.0),
+              "p": db.DTrans(db.DTrans.M90, CORE_TRIM_X["p"], 0.0)}
+    amp_box = amp.dbbox()
+    amp_x = (array.left + array.right) / 2 - (amp_box.left + amp_box.right) / 2
+    amp_y = array.top + CORE_CHANNEL["opamp"] - amp_box.bottom
+    placed["amp"] = db.DTrans(amp_x, amp_y)
+    for key, child in (("net", network), ("n", bank), ("p", bank), ("amp", amp)):
+        cell.insert(db.DCellInstArray(child.cell_index(), placed[key]))
+    net = labels(network)
+    side = {key: labels(bank, placed[key]) for key in ("n", "p")}
+    opamp = labels(amp, placed["amp"])
+    low = {name: db.DPoint(point.x, point.y - 0.15) for name, point in opamp.items()}
+    axis = placed["amp"] * db.DPoint((amp_box.left + amp_box.right) / 2, 0.0)
+    left = min(bank.dbbox().transformed(placed["p"]).left, 0.0)
+
+    # Outputs from the op-amp columns onto the dummy strip over the array (OUTP left, OUTN right)
+    strip_y = array.top - 2.05
+    for name in ("OUTP", "OUTN"):
+        point = low[name]
+        via_block(cell, point.x, point.y, 3, 4)
+        wire(cell, "Metal4", [(point.x, point.y), (point.x, strip_y)], SIGNAL)
+        via_block(cell, point.x, strip_y, 4, 5)
+        pin(cell, "Metal4", name, point.x - SIGNAL / 2, array.top + 0.3, point.x + SIGNAL / 2, array.top + 1.0)
+
+    # Virtual grounds from the C1 stripes up to the inverting inputs, SUMP to INN on the left and
+    # SUMN to the mirrored INP column on the right
+    sum_y = array.top + CORE_CHANNEL["sum"]
+    inn = low["INN"]
+    inp_right = db.DPoint(2 * axis.x - inn.x, inn.y)
+    if not metal3_at(amp, placed["amp"].inverted() * inp_right):
+        raise RuntimeError("layout: opamp1 has no INP column at the mirror of its INN column")
+    for name, target in (("SUMP", inn), ("SUMN", inp_right)):
+        start = net[name]
+        rect(cell, "Metal4", start.x - 1.0, start.y, start.x + 1.0, sum_y + SIGNAL / 2)
+        wire(cell, "Metal4", [(start.x, sum_y), (target.x, sum_y), (target.x, target.y)], SIGNAL)
+        via_block(cell, target.x, target.y, 3, 4)
+
+    # Join the common-mode sense and the CMFB gate along the CMG column bottom
+    cms, cmg = low["CMS"], low["CMG"]
+    wire(cell, "Metal4", [(cmg.x, cmg.y), (cms.x, cmg.y)], SIGNAL)
+    via_block(cell, cmg.x, cmg.y, 3, 4)
+    via_block(cell, cms.x, cmg.y, 3, 4)
+
+    # Trim bank SUM trunks to the resistor-row risers of network1
+    risers = sorted(shape.dbbox().center().x for shape in network.shapes(layer(layout, "Metal3")).each()
+                    if shape.dbbox().height() > 8.0 and abs(shape.dbbox().top - (plate_bus_y(4) + 0.3)) < 0.01)
+    for key, riser_x in (("p", risers[0]), ("n", risers[-1])):
+        trunk = side[key]["SUM"]
+        via_block(cell, trunk.x, trunk.y, 4, 5)
+        wire(cell, "Metal5", [(trunk.x, trunk.y), (trunk.x, CORE_SUM_RISE), (riser_x, CORE_SUM_RISE)], SIGNAL)
+        via_block(cell, riser_x, CORE_SUM_RISE, 3, 5)
+
+    # Supplies from the op-amp around the P bank to buses under both banks
+    for name, lower, channel in (("VSS", 5, "vss"), ("VDD", 4, "vdd")):
+        column = low[name]
+        y = array.top + CORE_CHANNEL[channel]
+        x = left + CORE_SUPPLY_X[name]
+        bus_y = side["p"][name].y
+        via_block(cell, column.x, column.y, 3, lower, 1.0)
+        wire(cell, f"Metal{lower}", [(column.x, column.y), (column.x, y), (x, y)], SUPPLY)
+        if lower < 5:
+            via_block(cell, x, y, lower, 5, 1.0)
+        wire(cell, "Metal5", [(x, y), (x, bus_y), (side["n"][name].x, bus_y)], SUPPLY)
+        for key in ("p", "n"):
+            via_block(cell, side[key][name].x, bus_y, 4, 5, 1.0)
+        pin(cell, "Metal5", name, x - SUPPLY / 2, bus_y - SUPPLY / 2, x + SUPPLY / 2, bus_y + SUPPLY / 2)
+
+    # Network VSS down to the VSS bus
+    ground = net["VSS"]
+    bus_y = side["p"]["VSS"].y
+    via_block(cell, ground.x, ground.y, 2, 4)
+    wire(cell, "Metal4", [(ground.x, ground.y), (ground.x, bus_y)], SIGNAL)
+    via_block(cell, ground.x, bus_y, 4, 5)
+
+    # Idle-plate reference from network1 to both banks, stubs beside the banks' bit 4 plate columns
+    reference = net["REF"]
+    ref_y = side["p"]["REF"].y
+    stubs = []
+    for key in ("p", "n"):
+        inner = placed[key] * db.DPoint(0.3, ref_y)
+        stub = placed[key] * db.DPoint(-0.6, ref_y)
+        hbar(cell, "Metal3", inner.x, stub.x, ref_y, 0.4)
+        via_block(cell, stub.x, ref_y, 3, 5)
+        stubs.append(stub.x)
+    via_block(cell, reference.x, reference.y, 2, 5)
+    wire(cell, "Metal5", [(reference.x, reference.y), (reference.x, ref_y)], SIGNAL)
+    hbar(cell, "Metal5", min(stubs), max(stubs), ref_y, SIGNAL)
+
+    # Trim code buses under the banks, shared by both
+    bottom = bank.dbbox().bottom
+    for bit in range(5):
+        y = bottom - 1.5 - CORE_T_PITCH * bit
+        name = f"T{bit}"
+        ends = [side[key][name] for key in ("p", "n")]
+        for end in ends:
+            wire(cell, "Metal4", [(end.x, end.y), (end.x, y)], 0.4)
+            via_block(cell, end.x, y, 4, 5)
+        hbar(cell, "Metal5", ends[0].x, ends[1].x, y, SIGNAL)
+        x = min(end.x for end in ends)
+        pin(cell, "Metal5", name, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    # Label the remaining ports on their leaf pins
+    for name in ("INP", "INN", "DACP", "DACN", "RESP", "RESN"):
+        point = net[name]
+        pin(cell, "Metal2", name, point.x - 0.5, point.y - 0.15, point.x + 0.5, point.y + 0.15)
+    bias = opamp["IBIAS"]
+    pin(cell, "Metal3", "IBIAS", bias.x - 0.15, bias.y - 0.3, bias.x + 0.15, bias.y + 0.3)
+
+
 
 
 def main(argv):
