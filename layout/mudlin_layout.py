@@ -948,12 +948,7 @@ class Stick:
         self.exit(source, side, out, y_source)
 
         # Join the gates on poly below the fingers, one contact a finger
-        y_gate = y0 - 0.45
-        for x in gates:
-            rect(cell, "GatPoly", x - length / 2, y0 - 0.6, x + length / 2, y0 - 0.18)
-            rect(cell, "Cont", x - 0.08, y_gate - 0.08, x + 0.08, y_gate + 0.08)
-        rect(cell, "GatPoly", gates[0] - max(length / 2, 0.15), y0 - 0.6, gates[-1] + max(length / 2, 0.15), y0 - 0.3)
-        hbar(cell, "Metal1", min(gates + [out]), max(gates + [out]), y_gate, 0.34)
+        y_gate = self.gate_strap(gates, length, y0, out)
         via(cell, 1, out, y_gate)
         self.exit(gate, side, out, y_gate)
         return x0 + fingers * pitch + 0.30
@@ -1031,13 +1026,19 @@ class Stick:
         for x in stripes:
             rect(cell, "Metal1", x - 0.08, y0 + finger - 0.05, x + 0.08, y_top)
         hbar(cell, "Metal1", min(stripes + [tie_x]), max(stripes + [tie_x]), y_top)
+        y_gate = self.gate_strap(gates, length, y0, tie_x)
+        vbar(cell, "Metal1", tie_x, y_gate, y_top, 0.3)
+
+    def gate_strap(self, gates, length, y0, reach):
+        """Poly bar under the fingers with a contact a gate, and Metal1 over it out to reach."""
         y_gate = y0 - 0.45
         for x in gates:
-            rect(cell, "GatPoly", x - length / 2, y0 - 0.6, x + length / 2, y0 - 0.18)
-            rect(cell, "Cont", x - 0.08, y_gate - 0.08, x + 0.08, y_gate + 0.08)
-        rect(cell, "GatPoly", gates[0] - max(length / 2, 0.15), y0 - 0.6, gates[-1] + max(length / 2, 0.15), y0 - 0.3)
-        hbar(cell, "Metal1", min(gates + [tie_x]), max(gates + [tie_x]), y_gate, 0.34)
-        vbar(cell, "Metal1", tie_x, y_gate, y_top, 0.3)
+            rect(self.cell, "GatPoly", x - length / 2, y0 - 0.6, x + length / 2, y0 - 0.18)
+            rect(self.cell, "Cont", x - 0.08, y_gate - 0.08, x + 0.08, y_gate + 0.08)
+        rect(self.cell, "GatPoly", gates[0] - max(length / 2, 0.15), y0 - 0.6,
+             gates[-1] + max(length / 2, 0.15), y0 - 0.3)
+        hbar(self.cell, "Metal1", min(gates + [reach]), max(gates + [reach]), y_gate, 0.34)
+        return y_gate
 
     @staticmethod
     def mos_width(length, fingers):
