@@ -2,8 +2,7 @@
 .subckt comparator VDD VSS INP INN CLK Q QB
 
 * Steer the tail current by the input
-XMTA TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of 2 um, pulls the pair sources to VSS within 50 ps of the clock edge
-XMTB TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; other half, mirrored about the axis
+XMT TAIL CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; pulls the pair sources to VSS within 50 ps of the clock edge, two fingers about the axis
 XM1A XP INP TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.2 um^2 per side in two halves, 3.6 mV sigma, about 20 fF on the 24 kohm summer
 XM1B XP INP TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outer halves of the ABBA row, common centroid with XM2
 XM2A XN INN TAIL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matched to XM1A
