@@ -97,3 +97,13 @@ Ideal bias currents in the op-amp benches
 -----------------------------------------
 
 The op-amp, PSRR and noise benches first fed each op-amp 10 µA from an ideal source, which hid the spread of the constant-gm reference (6.4 µA at slow, 14.6 µA at fast). With the real bias block in the benches, opamp1's GBW at slow fell from 58.6 to 41.0 MHz, its CMFB margin at fast from 56.1 to 55.1 degrees, and opamp2's GBW at slow to 39.5 MHz, below its 40 MHz target (hand runs of the opamp1 and opamp2 benches at tt, slow and fast). Every locked row is still met. The benches now use the bias block, and the opamp2 GBW shortfall is on the pending list.
+
+Comparator offset from its wiring
+---------------------------------
+
+The first drawn comparators decided positive for every input up to 10 mV at tt in the extracted netlist, while the schematic decided 1 mV of either sign in equal times. Each input sits behind 24 kΩ and about 20 fF, so a kick from the rising clock edge decays over roughly one decision time and acts as an input step. The clock column and the tail strap coupled 0.1 fF more to INN than to INP, which gave about 8 mV of offset (fitted from the decision times at 10 and 30 mV). Clock columns that crossed the RSTB track but not the SETB track did the same on the latch nodes. In a hand run, 1 fF of clock coupling on SETB alone left the comparator without a decision at 30 mV. The input gates are now contacted under the NMOS row, and INP and INN run there on Metal3 between VSS shields, with equal lengths and stubs. The clock runs under the VSS rail and up both cell edges, and the tail strap covers both input gates. Every Metal2 column is also stretched to cross both tracks of each mirrored pair of nets. The residual offset is about 0.5 mV at tt and slow, estimated from the difference between the two signs' decision times (comparator_alone bench, hand runs).
+
+Comparator decision time after extraction
+-----------------------------------------
+
+The drawn comparator carries 73 fF of wiring, of which 15 fF sits on each of SETB and RSTB and 9.5 fF on each of XP and XN. Most of it is in the Metal2 columns, which run the full height of the routing channel so that mirrored nets see the same tracks. At slow the decision for 1 mV takes 3.24 ns extracted against 1.51 ns for the schematic without wire estimates (comparator_alone bench), and 3.55 ns in the feedback chain bench. Both stay far inside the 20 ns limit and the 5 ns of the timing budget.

@@ -265,8 +265,7 @@ def comparator(cell):
                     columns.setdefault((round(x, 3), net), []).append(y)
 
     # Run the inputs under the NMOS row on Metal3, away from the drains
-    # Both lines and all four stubs have one length, because 0.5 fF more on INP than on INN to VSS gave
-    # over 10 mV of offset through the 24 kohm source.
+    # Both lines and all four stubs have one length, so that INP and INN carry equal capacitance.
     clock = inputs.pop("CLK")
     bottom = min(COMPARATOR_INPUTS.values())
     reach = max(abs(x) for xs in inputs.values() for x in xs)
@@ -278,9 +277,9 @@ def comparator(cell):
         pin(cell, "Metal3", net, -reach - 0.16, line - 0.11, reach + 0.16, line + 0.11)
 
     # Shield both input lines with VSS on Metal3, tied through the dummies
-    # The clock line and the tail strap kicked INP and INN by 0.1 fF apart, which gave about 8 mV of
-    # offset through the 24 kohm source.
-    dummy = 4.19
+    # Behind 24 kohm each input keeps a kick from the clock edge for about a decision time, so the
+    # clock and the tail must couple to INP and INN alike. A difference of 0.1 fF gave about 8 mV of offset.
+    dummy = 4.19  # gate of XD1, inside its VSS block
     for x in (-dummy, dummy):
         rect(cell, "Metal2", x - 0.11, COMPARATOR_SHIELDS[-1] - 0.15, x + 0.11, COMPARATOR_SHIELDS[0] + 0.15)
         via1(cell, x, COMPARATOR_SHIELDS[0])
@@ -303,7 +302,7 @@ def comparator(cell):
 
     # Join the terminals of one net in one column down to its track
     # Every column spans evenly about the clock track, so that it crosses both tracks of each mirrored
-    # pair of nets or neither. A clock column crossing RSTB alone gave several mV of offset.
+    # pair of nets or neither. Clock coupling to one latch node alone shifts the trip point by several mV.
     centre = comparator_track("CLK")
     spans = {}
     for (x, net), ys in columns.items():
@@ -314,8 +313,7 @@ def comparator(cell):
         spans[(x, net)] = (low, high)
 
     # Stretch each column to its mirror's length
-    # The tracks of a mirrored pair of nets lie at different heights, and unequal columns gave 0.7 mV of
-    # offset at slow in the extracted netlist.
+    # The tracks of a mirrored pair of nets lie at different heights, so their columns differ otherwise.
     stretched = {}
     for (x, net), (low, high) in spans.items():
         for key in ((round(-x, 3), net), (round(-x, 3), comparator_net(net, True))):
@@ -348,8 +346,8 @@ def comparator(cell):
     for x in (-3.45, 2.61):
         rect(cell, "Metal1", x, COMPARATOR_STRAP[0], x + 0.84, COMPARATOR_STRAP[1])
     for net, x1, x2, swapped in COMPARATOR_STRAPS:
-        spans = [(x1, x2), (-x2, -x1)] if swapped else [(x1, x2)]
-        for left, right in spans:
+        pieces = [(x1, x2), (-x2, -x1)] if swapped else [(x1, x2)]
+        for left, right in pieces:
             rect(cell, "Metal1", left - 0.08, COMPARATOR_STRAP[0], right + 0.08, COMPARATOR_STRAP[1])
             for x in (left, right):
                 rect(cell, "Metal1", x - 0.08, COMPARATOR_STRAP[0], x + 0.08, 0.0)
