@@ -106,4 +106,4 @@ The first drawn comparators decided positive for every input up to 10 mV at tt i
 Comparator decision time after extraction
 -----------------------------------------
 
-The drawn comparator carries 73 fF of wiring, of which 15 fF sits on each of SETB and RSTB and 9.5 fF on each of XP and XN. Most of it is in the Metal2 columns, which run the full height of the routing channel so that mirrored nets see the same tracks. At slow the decision for 1 mV takes 3.24 ns extracted against 1.51 ns for the schematic without wire estimates (comparator_alone bench), and 3.55 ns in the feedback chain bench. Both stay far inside the 20 ns limit and the 5 ns of the timing budget.
+The drawn comparator carries 73 fF of wiring, of which 15 fF sits on each of SETB and RSTB and 9.5 fF on each of XP and XN. Most of it is in the Metal2 columns, which run the full height of the routing channel so that mirrored nets see the same tracks. At slow the decision for 1 mV takes 3.24 ns extracted against 1.50 ns for the schematic without wire estimates (comparator_alone bench), and 3.55 ns in the feedback chain bench. Both stay far inside the 20 ns limit and the 5 ns of the timing budget.
