@@ -8,73 +8,29 @@
 .include ../spice/trim_bank2.sp
 .include ../spice/summer.sp
 
-.param vcm=0.6 code=0
-
-* Supply and bias block
-VDD vdd 0 {vdd}
-XBIAS vdd 0 ib1 ib2 bias
-
-* Input held at its common mode
-VINP inp_source 0 DC {vcm} AC 0
-RINP inp_source inp 50
-VINN inn_source 0 DC {vcm} AC 0 180
-RINN inn_source inn 50
-
-* DAC outputs at their common mode
-VDAC dac_source 0 0.5
-RD1P dac_source d1p 1k
-RD1N dac_source d1n 1k
-RD2P dac_source d2p 1k
-RD2N dac_source d2n 1k
-RD0P dac_source d0p 1k
-RD0N dac_source d0n 1k
+.param vcm=0.6 code=0 rservo1=10meg rservo2=20meg
+.include integrators_fixture.inc
 
 * Resonator inputs at the output common mode of integrator 2
 VRES res_source 0 {vdd/2}
 RRESP res_source resp 100
 RRESN res_source resn 100
 
-* Trim code, 0 or 31 on both banks
-VTRIM trim_source 0 {vdd*code/31}
-RTRIM trim_source trim 1k
-
-* Integrator 1, loop broken at the op-amp outputs
-XNET1 0 inp inn d1p d1n resp resn sump sumn outp outn network1
-XAMP1 vdd 0 sumn sump aop aon ib1 opamp1
-XTR1P vdd 0 outp sump trim trim trim trim trim trim_bank1
-XTR1N vdd 0 outn sumn trim trim trim trim trim trim_bank1
+* opamp1, loop broken at its outputs
+XAMP1 vdd 0 sumn sump aop aon ib1 cms1 cmg1 opamp1
 VIP outp aop DC 0 AC 0
 VIN outn aon DC 0 AC 0 180
 IIP 0 outp DC 0 AC 0
 IIN 0 outn DC 0 AC 0 180
 
-* Common-mode loop broken at the CMFB input, across the opened link XRL
-VCM xamp1.cmg xamp1.cms DC 0 AC 0
-ICM 0 xamp1.cmg DC 0 AC 0
+* Common-mode loop broken between the sense and CMFB gate ports
+VCM cmg1 cms1 DC 0 AC 0
+ICM 0 cmg1 DC 0 AC 0
 
-* Integrator 2 and the summer as the load
-XNET2 0 outp outn d2p d2n s2p s2n x2p x2n network2
-XAMP2 vdd 0 s2n s2p x2p x2n ib2 opamp2
-XTR2P vdd 0 x2p s2p trim trim trim trim trim trim_bank2
-XTR2N vdd 0 x2n s2n trim trim trim trim trim trim_bank2
-XSUM 0 x2p x2n d0n d0p yp yn summer
-CYP yp 0 10f
-CYN yn 0 10f
+* opamp2 closed
+XAMP2 vdd 0 s2n s2p x2p x2n ib2 cm2 cm2 opamp2
 
-* Close both integrators at DC only
-* Without a DC path the two open integrators multiply any residue by about 1e6, and the operating point
-* falls back to a transient one. Each 1e12 H inductor shorts at DC and is 6 Tohm at 1 Hz,
-* so no analysed frequency sees the servo.
-RSV1P outp sv1p 10meg
-LSV1P sv1p sump 1e12
-RSV1N outn sv1n 10meg
-LSV1N sv1n sumn 1e12
-RSV2P x2p sv2p 20meg
-LSV2P sv2p s2p 1e12
-RSV2N x2n sv2n 20meg
-LSV2N sv2n s2n 1e12
-
-.save v(aop) v(aon) v(outp) v(outn) v(sump) v(sumn) i(vip) i(vin) v(xamp1.cmg) v(xamp1.cms) i(vcm)
+.save v(vdd) v(aop) v(aon) v(outp) v(outn) v(sump) v(sumn) i(vip) i(vin) v(cmg1) v(cms1) i(vcm)
 
 .control
 * Sweep trim codes 0 and 31 and both input common modes, keep the worst
@@ -82,6 +38,7 @@ let worst_gain = 1e9
 let worst_gbw = 1e9
 let worst_pm = 1e9
 let worst_cmpm = 1e9
+let worst_cm_error = 0
 let failures = 0
 
 foreach code 0 31
@@ -89,9 +46,11 @@ foreach code 0 31
     alterparam code = $code
     alterparam vcm = $vcm
     reset
-    * Open the CMFB link, which VCM now bridges
-    alter n.xamp1.xrl.nr1 w = 1e-9
-    alter n.xamp1.xrl.nr1 l = 1
+
+    * Output common mode against VDD/2
+    op
+    let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vdd) / 2)
+    set opplot = $curplot
 
     * Measure the open-loop gain at the pins, driven from the input
     alter @vinp[acmag] = 0.5
@@ -139,7 +98,7 @@ foreach code 0 31
     * Inject a common-mode voltage
     alter @vcm[acmag] = 1
     ac dec 20 1 10g
-    let tvc = -v(xamp1.cms) / v(xamp1.cmg)
+    let tvc = -v(cms1) / v(cmg1)
     set cmplot = $curplot
 
     * Inject a common-mode current
@@ -166,8 +125,9 @@ foreach code 0 31
     let fc = {$tiplot}.fc
     let phase_fc = {$tiplot}.phase_fc
     let pm = {$tiplot}.pm
+    let cm_error = {$opplot}.cm_error
 
-    echo "code $code, vcm $vcm: gain $&gain dB, unity gain $&gbw Hz, crossover $&fc Hz at $&pm deg, common mode $&fcm Hz at $&cmpm deg"
+    echo "code $code, vcm $vcm: gain $&gain dB, unity gain $&gbw Hz, crossover $&fc Hz at $&pm deg, common mode $&fcm Hz at $&cmpm deg, output common mode $&cm_error mV off"
     if gbw < 0 | fc < 0 | fcm < 0 | phase_fc > 1e8 | phase_fcm > 1e8
       let failures = failures + 1
     end
@@ -183,6 +143,9 @@ foreach code 0 31
     if cmpm < worst_cmpm
       let worst_cmpm = cmpm
     end
+    if abs(cm_error) > abs(worst_cm_error)
+      let worst_cm_error = cm_error
+    end
     destroy all
   end
 end
@@ -196,5 +159,6 @@ echo "gain_db = $&worst_gain"
 echo "gbw_mhz = $&gbw_mhz"
 echo "pm_deg = $&worst_pm"
 echo "cmfb_pm_deg = $&worst_cmpm"
+echo "out_cm_error_mv = $&worst_cm_error"
 .endc
 .end

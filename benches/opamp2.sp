@@ -8,61 +8,28 @@
 .include ../spice/trim_bank2.sp
 .include ../spice/summer.sp
 
-.param vcm=0.6 code=0
-
-* Supply and bias block
-VDD vdd 0 {vdd}
-XBIAS vdd 0 ib1 ib2 bias
-
-* Input held at its common mode
-VINP inp_source 0 DC {vcm} AC 0
-RINP inp_source inp 50
-VINN inn_source 0 DC {vcm} AC 0 180
-RINN inn_source inn 50
-
-* DAC outputs at their common mode
-VDAC dac_source 0 0.5
-RD1P dac_source d1p 1k
-RD1N dac_source d1n 1k
-RD2P dac_source d2p 1k
-RD2N dac_source d2n 1k
-RD0P dac_source d0p 1k
-RD0N dac_source d0n 1k
+.param vcm=0.6 code=0 rservo1=10meg rservo2=20meg
+.include integrators_fixture.inc
 
 * Resonator fed back from integrator 2, crossed as in the modulator
 RRESP x2n resp 1m
 RRESN x2p resn 1m
 
-* Trim code, 0 or 31 on both banks
-VTRIM trim_source 0 {vdd*code/31}
-RTRIM trim_source trim 1k
+* opamp1 closed
+XAMP1 vdd 0 sumn sump outp outn ib1 cm1 cm1 opamp1
 
-* Integrator 1 drives integrator 2 and takes the resonator load
-XNET1 0 inp inn d1p d1n resp resn sump sumn outp outn network1
-XAMP1 vdd 0 sumn sump outp outn ib1 opamp1
-XTR1P vdd 0 outp sump trim trim trim trim trim trim_bank1
-XTR1N vdd 0 outn sumn trim trim trim trim trim trim_bank1
-
-* Integrator 2, loop broken at the op-amp outputs
-XNET2 0 outp outn d2p d2n s2p s2n x2p x2n network2
-XAMP2 vdd 0 s2n s2p a2p a2n ib2 opamp2
-XTR2P vdd 0 x2p s2p trim trim trim trim trim trim_bank2
-XTR2N vdd 0 x2n s2n trim trim trim trim trim trim_bank2
+* opamp2, loop broken at its outputs
+XAMP2 vdd 0 s2n s2p a2p a2n ib2 cms2 cmg2 opamp2
 VIP x2p a2p DC 0 AC 0
 VIN x2n a2n DC 0 AC 0 180
 IIP 0 x2p DC 0 AC 0
 IIN 0 x2n DC 0 AC 0 180
 
-* Common-mode loop broken at the CMFB input, across the opened link XRL
-VCM xamp2.cmg xamp2.cms DC 0 AC 0
-ICM 0 xamp2.cmg DC 0 AC 0
+* Common-mode loop broken between the sense and CMFB gate ports
+VCM cmg2 cms2 DC 0 AC 0
+ICM 0 cmg2 DC 0 AC 0
 
-* Summer on the output, resonator T network back into integrator 1
-XSUM 0 x2p x2n d0n d0p yp yn summer
-CYP yp 0 10f
-CYN yn 0 10f
-
-.save v(a2p) v(a2n) v(x2p) v(x2n) v(s2p) v(s2n) i(vip) i(vin) v(xamp2.cmg) v(xamp2.cms) i(vcm)
+.save v(a2p) v(a2n) v(x2p) v(x2n) v(s2p) v(s2n) i(vip) i(vin) v(cmg2) v(cms2) i(vcm)
 
 .control
 * Sweep trim codes 0 and 31 and both input common modes, keep the worst
@@ -77,9 +44,6 @@ foreach code 0 31
     alterparam code = $code
     alterparam vcm = $vcm
     reset
-    * Open the CMFB link, which VCM now bridges
-    alter n.xamp2.xrl.nr1 w = 1e-9
-    alter n.xamp2.xrl.nr1 l = 1
 
     * Measure the open-loop gain at the pins, driven from the input
     alter @vinp[acmag] = 0.5
@@ -128,7 +92,7 @@ foreach code 0 31
     * Inject a common-mode voltage
     alter @vcm[acmag] = 1
     ac dec 20 1 1g
-    let tvc = -v(xamp2.cms) / v(xamp2.cmg)
+    let tvc = -v(cms2) / v(cmg2)
     set cmplot = $curplot
 
     * Inject a common-mode current

@@ -1,5 +1,5 @@
 * opamp1: two-stage Miller OTA, NMOS input, RC compensation, continuous-time CMFB on split PMOS loads
-.subckt opamp1 VDD VSS INP INN OUTP OUTN IBIAS
+.subckt opamp1 VDD VSS INP INN OUTP OUTN IBIAS CMS CMG
 
 * Bias mirror
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA at 2 uA per square, reference for every NMOS source
@@ -36,8 +36,6 @@ XRSP OUTP CMS VSS rppd w=0.5u l=590.49u b=0 ; 300 kohm sense, light load on the 
 XRSN OUTN CMS VSS rppd w=0.5u l=590.49u b=0 ; matches XRSP
 XCSP OUTP CMS cap_cmim w=11.49u l=11.49u ; 200 fF across the sense resistor cancels its pole with the CMFB gate
 XCSN OUTN CMS cap_cmim w=11.49u l=11.49u ; matches XCSP
-* The stability bench opens XRL and injects across it to break the common-mode loop.
-XRL CMS CMG VSS rppd w=0.5u l=3.66u b=0 ; 2 kohm link, no effect beside the gate
 
 * Common-mode reference at VDD/2
 XRR1 VDD REF VSS rppd w=0.5u l=295.11u b=0 ; 150 kohm, 4 uA divider
