@@ -97,3 +97,22 @@ Ideal bias currents in the op-amp benches
 -----------------------------------------
 
 The op-amp, PSRR and noise benches first fed each op-amp 10 µA from an ideal source, which hid the spread of the constant-gm reference (6.4 µA at slow, 14.6 µA at fast). With the real bias block in the benches, opamp1's GBW at slow fell from 58.6 to 41.0 MHz, its CMFB margin at fast from 56.1 to 55.1 degrees, and opamp2's GBW at slow to 39.5 MHz, below its 40 MHz target (hand runs of the opamp1 and opamp2 benches at tt, slow and fast). Every locked row is still met. The benches now use the bias block, and the opamp2 GBW shortfall is on the pending list.
+
+opamp1 gain at fast, 85 C and 1.08 V
+------------------------------------
+
+At ff, 85 C and 1.08 V with an input common mode of 0.7 V, opamp1 gave 55.8 dB against 62.2 dB at 0.5 V (opamp1 bench, ``--corner fast --at vdd=1.08``). The virtual ground sits at 0.66 V there, set by the input resistors, and the first-stage outputs sit one M7 source-gate voltage (0.48 V) below VDD, at 0.60 V. The input pair was left with 0.154 V across it against a saturation voltage of 0.149 V, and its output conductance rose to 57 µS. The cross-coupled pair cancels only 22 µS, so the first stage gave 26 instead of 53. The fixed loads M3 and M4 were close to the edge as well (0.09 V above saturation). Note that the lv NMOS gives a gm/gds of only 30 to 50 at any length from 0.5 to 8 µm (hand runs at tt, 1 µA per square), so the input pair's output conductance cannot be lengthened away and the drain headroom is what has to be restored.
+
+Runs of a first repair on the schematic showed that each of these helps the gain at that point: the second stage at about 140 µA instead of 200 µA (M9 of 160 µm by 4 µm), which lowers the M7 source-gate voltage by about 50 mV and raises the second-stage gain, an input pair of 120 µm by 4 µm, whose higher gate voltage leaves more drain headroom than 192 µm by 2.4 µm at the same area, and wider fixed loads (80 µm by 6 µm) at a lower overdrive. With these, the gain was 64.6 dB at that point and 77.6 dB at slow.
+
+Output common mode below VDD/2
+-------------------------------
+
+The output common mode sat 20 to 42 mV below VDD/2 at the locked corners, 82 mV below at ss, -40 C and 1.32 V, and 39 mV above at ff, 85 C and 1.08 V (opamp1 bench over the corners and the crossings). The CMFB pair has diode loads, so it must be unbalanced by the whole current mismatch between the tail half and the fixed loads, which reaches 3 to 7 µA with the input common mode through the tail's output conductance. That needs 25 to 40 mV at its input, and the loop gain does not reduce it because the mismatch enters ahead of it.
+
+A slow second CMFB path was tried. A PMOS-input pair with an NMOS mirror compares the sensed common mode with VDD/2 and drives the gates of the fixed loads, whose gate capacitance integrates it. The error fell to between -0.6 and -4 mV at every corner and crossing. It also made the operating point hard to find: every analysis needed gmin stepping, and some runs fell back to a transient operating point that failed or ran for over 20 minutes (fast with 1.08 V, and slow with the second stage at 200 µA). This change is not in the netlist yet.
+
+Common-mode margin and the tail current
+---------------------------------------
+
+With the tail raised from 80 to 120 µA, the CMFB phase margin fell from 48.5 to 38.9 degrees at fast, and halving the fast CMFB path lowered it further to 34.7 degrees (opamp1 bench, hand runs of the variants). The output common mode reaches the virtual grounds through the integrating capacitors, moves the tail node through the input pair, and the tail's output conductance (64 µS at 120 µA) feeds that back into the first-stage outputs with the sign of positive feedback. The margin depends on the ratio of that conductance to the CMFB transconductance. The sense capacitors help because the CMFB gate capacitance forms a lag with the sense resistors: 400 fF instead of 200 fF gave 6 degrees and 1 pF gave 9 degrees at fast.
