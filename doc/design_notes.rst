@@ -103,7 +103,7 @@ opamp1 gain at fast, 85 C and 1.08 V
 
 At ff, 85 C and 1.08 V with an input common mode of 0.7 V, opamp1 gave 55.8 dB against 62.2 dB at 0.5 V (opamp1 bench, ``--corner fast --at vdd=1.08``). The virtual ground sits at 0.66 V there, set by the input resistors, and the first-stage outputs sit one M7 source-gate voltage (0.48 V) below VDD, at 0.60 V. The input pair was left with 0.154 V across it against a saturation voltage of 0.149 V, and its output conductance rose to 57 µS. The cross-coupled pair cancels only 22 µS, so the first stage gave 26 instead of 53. The fixed loads M3 and M4 were close to the edge as well (0.09 V above saturation). Note that the lv NMOS gives a gm/gds of only 30 to 50 at any length from 0.5 to 8 µm (hand runs at tt, 1 µA per square), so the input pair's output conductance cannot be lengthened away and the drain headroom is what has to be restored.
 
-Runs of a first repair on the schematic showed that each of these helps the gain at that point: the second stage at about 140 µA instead of 200 µA (M9 of 160 µm by 4 µm), which lowers the M7 source-gate voltage by about 50 mV and raises the second-stage gain, an input pair of 120 µm by 4 µm, whose higher gate voltage leaves more drain headroom than 192 µm by 2.4 µm at the same area, and wider fixed loads (80 µm by 6 µm) at a lower overdrive. With these, the gain was 64.6 dB at that point and 77.6 dB at slow.
+Runs of a first repair on the schematic showed that each of these helps the gain at that point: the second stage at about 140 µA instead of 200 µA (M9 of 160 µm by 4 µm), which lowers the M7 source-gate voltage by about 50 mV and raises the second-stage gain, an input pair of 120 µm by 4 µm, whose higher gate voltage leaves more drain headroom than 192 µm by 2.4 µm at the same area, and wider fixed loads (80 µm by 6 µm) at a lower overdrive. With these and the slow CMFB path below, the gain was 64.6 dB at that point (trim code 0, the code 31 run did not finish) and 77.6 dB at slow, but the GBW at slow fell to 32.5 MHz, so the Miller capacitors must be resized.
 
 Output common mode below VDD/2
 -------------------------------
