@@ -990,8 +990,8 @@ class Stick:
             if net not in used[side]:
                 used[side].append(net)
         mirrored = [swap.get(net, net) for net in used[-1]]
-        orders = {-1: used[-1], 1: [net for net in mirrored if net in used[1]] +
-                  [net for net in used[1] if net not in mirrored]}
+        # A net of the left side keeps its place on the right even where the right side has no use for it
+        orders = {-1: used[-1], 1: mirrored + [net for net in used[1] if net not in mirrored]}
         for side, nets in orders.items():
             nets = [net for net in nets if net not in supplies] + [net for net in supplies if net in nets]
             edge = side * (self.half + 2.0)
@@ -1169,26 +1169,27 @@ class Stick:
 
 
 # Sizes of the drawn opamp1: (finger width, length, fingers) per device half
+# Every mirror of the bias diode keeps its 10 um finger. The tail drawn as 20 um fingers gave a 10% larger
+# current than its schematic and moved the output common mode by 129 mV at fast.
 OPAMP1_HALF_WIDTH = 52.0
 OPAMP1_NMOS_ROWS = [
     # left device (name, nets source gate drain), right device, finger, length, fingers
     (("XMB", ("VSS", "IBIAS", "IBIAS")), ("XMCT", ("VSS", "IBIAS", "CT")), (10.0, 2.0, 1), (10.0, 2.0, 2)),
-    (("XMTa", ("VSS", "IBIAS", "TAIL")), ("XMTb", ("VSS", "IBIAS", "TAIL")), (30.0, 2.0, 2), (30.0, 2.0, 2)),
+    (("XMTa", ("VSS", "IBIAS", "TAIL")), ("XMTb", ("VSS", "IBIAS", "TAIL")), (10.0, 2.0, 4), (10.0, 2.0, 4)),
     "pair",
-    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (40.0, 4.0, 4), (40.0, 4.0, 4)),
+    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (55.0, 4.0, 4), (55.0, 4.0, 4)),
     (("XMC1", ("CT", "CMG", "CMC")), ("XMC2", ("CT", "REF", "CD")), (10.0, 1.0, 1), (10.0, 1.0, 1)),
-    (("XMS3", ("VSS", "SD", "SD")), ("XMS4", ("VSS", "SD", "PB")), (0.5, 8.0, 1), (0.5, 8.0, 1)),
+    (("XMBP", ("VSS", "IBIAS", "PB")), None, (10.0, 2.0, 1), None),
 ]
 OPAMP1_PAIR = ((("XM1a", ("TAIL", "INP", "XP")), ("XM2a", ("TAIL", "INN", "XN"))),
-               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (30.0, 4.0, 2))
+               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (48.0, 2.4, 2))
 OPAMP1_PMOS_ROWS = [
-    (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (30.0, 6.0, 4), (30.0, 6.0, 4)),
+    (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (14.0, 5.0, 2), (14.0, 5.0, 2)),
     (("XM5", ("VDD", "CMC", "XP")), ("XM6", ("VDD", "CMC", "XN")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
     (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (4.5, 3.0, 1), (4.5, 3.0, 1)),
     (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (20.0, 0.5, 4), (20.0, 0.5, 4)),
     (("XMC3", ("VDD", "CMC", "CMC")), ("XMC4", ("VDD", "CD", "CD")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
-    (("XMS1", ("ST", "CMG", "PB")), ("XMS2", ("ST", "REF", "SD")), (4.0, 2.0, 1), (4.0, 2.0, 1)),
-    (("XMST", ("VDD", "CD", "ST")), None, (1.0, 8.0, 1), None),
+    (("XMPB", ("VDD", "PB", "PB")), None, (10.0, 5.0, 1), None),
 ]
 OPAMP1_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS", "CMS", "CMG"]
 
@@ -1242,8 +1243,8 @@ def opamp1(cell):
     stick.capacitor(-half + 3.5, y, 40.77, "ZP", "OUTP", -1)
     stick.capacitor(half - 3.5 - 40.77, y, 40.77, "ZN", "OUTN", 1)
     y += 44.0
-    stick.capacitor(-half + 3.5, y, 11.49, "CMS", "OUTP", -1)
-    stick.capacitor(half - 3.5 - 11.49, y, 11.49, "CMS", "OUTN", 1)
+    stick.capacitor(-half + 3.5, y, 11.49, "OUTP", "CMS", -1)
+    stick.capacitor(half - 3.5 - 11.49, y, 11.49, "OUTN", "CMS", 1)
     y += 15.0
 
     # Draw the resistors: nulling pair, sense chains and the reference divider
@@ -1253,7 +1254,7 @@ def opamp1(cell):
                              {"OUTP": -1, "CMS": -1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTN", "SN1", "SN2", "SN3", "SN4", "SN5", "CMS"],
                              {"OUTN": 1, "CMS": 1})
-    y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["VDD", "RA1", "RA2", "REF", "RB1", "RB2", "VSS"],
+    y = stick.resistor_chain(y + 1.0, 98.37, 0.5, ["VDD", "RA1", "RA2", "REF", "RB1", "RB2", "VSS"],
                              {"VDD": -1, "REF": 1, "VSS": -1})
     y += 2.0
 
@@ -1366,7 +1367,7 @@ def integrator1(cell):
     side = {key: labels(bank, placed[key]) for key in ("n", "p")}
     opamp = labels(amp, placed["amp"])
     low = {name: db.DPoint(point.x, point.y - 0.15) for name, point in opamp.items()}
-    axis = placed["amp"] * db.DPoint((amp_box.left + amp_box.right) / 2, 0.0)
+    axis = placed["amp"] * db.DPoint(0.0, 0.0)
     left = min(bank.dbbox().transformed(placed["p"]).left, 0.0)
 
     # Outputs from the op-amp columns onto the dummy strip over the array (OUTP left, OUTN right)

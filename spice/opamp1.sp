@@ -8,8 +8,8 @@ XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ;
 
 * Input pair and tail
 XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 80 uA, 8x the bias diode, keeps 70 mV above Vdsat at ss -40 C with VCM 0.5 V
-XM1 XP INP TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; 461 um^2 per side for flicker noise and offset, 0.5 uA per square
-XM2 XN INN TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; matches M1
+XM1 XP INP TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=4 as=50.88p ad=36.48p ps=290.12u pd=193.52u ; 461 um^2 per side for flicker noise and offset, 0.5 uA per square
+XM2 XN INN TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=4 as=50.88p ad=36.48p ps=290.12u pd=193.52u ; matches M1
 
 * First-stage loads, fixed part and CMFB part
 XM3 XP PB VDD VDD sg13_lv_pmos w=28u l=5u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 30 uA, long and at high overdrive for low gm and flicker
@@ -20,10 +20,10 @@ XM11 XP XN VDD VDD sg13_lv_pmos w=4.5u l=3u as=1.53p ad=1.53p ps=9.68u pd=9.68u 
 XM12 XN XP VDD VDD sg13_lv_pmos w=4.5u l=3u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; matches M11
 
 * Second stage
-XM7 OUTP XP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; about 200 uA, its gm sets the output pole against 2.5 pF of idle trim units
-XM8 OUTN XN VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches M7
-XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; about 200 uA, 4 um long for output resistance
-XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; matches M9
+XM7 OUTP XP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; about 200 uA, its gm sets the output pole against 2.5 pF of idle trim units
+XM8 OUTN XN VDD VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; matches M7
+XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=4 as=58.3p ad=41.8p ps=332.12u pd=221.52u ; about 200 uA, 4 um long for output resistance
+XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=4 as=58.3p ad=41.8p ps=332.12u pd=221.52u ; matches M9
 
 * Miller compensation with nulling resistors
 XRZP XP ZP VSS rppd w=2u l=7.47u b=0 ; 1 kohm, about 2/gm of M7, puts the zero in the left half plane
@@ -32,14 +32,28 @@ XCCP ZP OUTP cap_cmim w=40.77u l=40.77u ; 2.5 pF sets 50 MHz GBW with gm of M1
 XCCN ZN OUTN cap_cmim w=40.77u l=40.77u ; matches XCCP
 
 * Output common-mode sense
-XRSP OUTP CMS VSS rppd w=0.5u l=590.49u b=0 ; 300 kohm sense, light load on the output
-XRSN OUTN CMS VSS rppd w=0.5u l=590.49u b=0 ; matches XRSP
+XRSP1 OUTP SP1 VSS rppd w=0.5u l=98.4u b=0 ; 300 kohm sense as six straight 50 kohm units, a light load on the output
+XRSP2 SP1 SP2 VSS rppd w=0.5u l=98.4u b=0
+XRSP3 SP2 SP3 VSS rppd w=0.5u l=98.4u b=0
+XRSP4 SP3 SP4 VSS rppd w=0.5u l=98.4u b=0
+XRSP5 SP4 SP5 VSS rppd w=0.5u l=98.4u b=0
+XRSP6 SP5 CMS VSS rppd w=0.5u l=98.4u b=0
+XRSN1 OUTN SN1 VSS rppd w=0.5u l=98.4u b=0 ; matches the P side
+XRSN2 SN1 SN2 VSS rppd w=0.5u l=98.4u b=0
+XRSN3 SN2 SN3 VSS rppd w=0.5u l=98.4u b=0
+XRSN4 SN3 SN4 VSS rppd w=0.5u l=98.4u b=0
+XRSN5 SN4 SN5 VSS rppd w=0.5u l=98.4u b=0
+XRSN6 SN5 CMS VSS rppd w=0.5u l=98.4u b=0
 XCSP OUTP CMS cap_cmim w=11.49u l=11.49u ; 200 fF across the sense resistor cancels its pole with the CMFB gate
 XCSN OUTN CMS cap_cmim w=11.49u l=11.49u ; matches XCSP
 
 * Common-mode reference at VDD/2
-XRR1 VDD REF VSS rppd w=0.5u l=295.11u b=0 ; 150 kohm, 4 uA divider
-XRR2 REF VSS VSS rppd w=0.5u l=295.11u b=0 ; matches XRR1
+XRR1 VDD RA1 VSS rppd w=0.5u l=98.37u b=0 ; 150 kohm a side as three straight units, 4 uA divider
+XRR2 RA1 RA2 VSS rppd w=0.5u l=98.37u b=0
+XRR3 RA2 REF VSS rppd w=0.5u l=98.37u b=0
+XRR4 REF RB1 VSS rppd w=0.5u l=98.37u b=0
+XRR5 RB1 RB2 VSS rppd w=0.5u l=98.37u b=0
+XRR6 RB2 VSS VSS rppd w=0.5u l=98.37u b=0
 
 * CMFB amplifier
 XMC1 CMC CMG CT VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA per side
@@ -48,17 +62,4 @@ XMC3 CMC CMC VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XMC4 CD CD VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; balances MC3
 XMCT CT IBIAS VSS VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 20 uA CMFB tail
 
-* Wire estimates
-CWXP XP VSS 15f ; wire estimate
-CWXN XN VSS 15f ; wire estimate
-CWOUTP OUTP VSS 20f ; wire estimate
-CWOUTN OUTN VSS 20f ; wire estimate
-CWTAIL TAIL VSS 10f ; wire estimate
-CWCMS CMS VSS 5f ; wire estimate
-CWCMG CMG VSS 2f ; wire estimate
-CWCMC CMC VSS 8f ; wire estimate
-CWPB PB VSS 8f ; wire estimate
-CWIBIAS IBIAS VSS 5f ; wire estimate
-CWREF REF VSS 3f ; wire estimate
-CWCT CT VSS 3f ; wire estimate
 .ends opamp1
