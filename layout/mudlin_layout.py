@@ -1169,25 +1169,25 @@ class Stick:
 
 
 # Sizes of the drawn opamp1: (finger width, length, fingers) per device half
-# Every mirror of the bias diode keeps its 10 um finger. The tail drawn as 20 um fingers gave a 10% larger
-# current than its schematic and moved the output common mode by 129 mV at fast.
+# Every device keeps the finger width of its schematic. Wider fingers changed the currents of the PSP model,
+# and the tail at 20 um instead of 10 um moved the output common mode by 129 mV at fast.
 OPAMP1_HALF_WIDTH = 52.0
 OPAMP1_NMOS_ROWS = [
     # left device (name, nets source gate drain), right device, finger, length, fingers
     (("XMB", ("VSS", "IBIAS", "IBIAS")), ("XMCT", ("VSS", "IBIAS", "CT")), (10.0, 2.0, 1), (10.0, 2.0, 2)),
     (("XMTa", ("VSS", "IBIAS", "TAIL")), ("XMTb", ("VSS", "IBIAS", "TAIL")), (10.0, 2.0, 4), (10.0, 2.0, 4)),
     "pair",
-    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (55.0, 4.0, 4), (55.0, 4.0, 4)),
+    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (22.0, 4.0, 10), (22.0, 4.0, 10)),
     (("XMC1", ("CT", "CMG", "CMC")), ("XMC2", ("CT", "REF", "CD")), (10.0, 1.0, 1), (10.0, 1.0, 1)),
     (("XMBP", ("VSS", "IBIAS", "PB")), None, (10.0, 2.0, 1), None),
 ]
 OPAMP1_PAIR = ((("XM1a", ("TAIL", "INP", "XP")), ("XM2a", ("TAIL", "INN", "XN"))),
-               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (48.0, 2.4, 2))
+               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (12.0, 2.4, 8))
 OPAMP1_PMOS_ROWS = [
     (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (14.0, 5.0, 2), (14.0, 5.0, 2)),
     (("XM5", ("VDD", "CMC", "XP")), ("XM6", ("VDD", "CMC", "XN")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
     (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (4.5, 3.0, 1), (4.5, 3.0, 1)),
-    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (20.0, 0.5, 4), (20.0, 0.5, 4)),
+    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (10.0, 0.5, 8), (10.0, 0.5, 8)),
     (("XMC3", ("VDD", "CMC", "CMC")), ("XMC4", ("VDD", "CD", "CD")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
     (("XMPB", ("VDD", "PB", "PB")), None, (10.0, 5.0, 1), None),
 ]
@@ -1243,9 +1243,9 @@ def opamp1(cell):
     stick.capacitor(-half + 3.5, y, 40.77, "ZP", "OUTP", -1)
     stick.capacitor(half - 3.5 - 40.77, y, 40.77, "ZN", "OUTN", 1)
     y += 44.0
-    stick.capacitor(-half + 3.5, y, 11.49, "OUTP", "CMS", -1)
-    stick.capacitor(half - 3.5 - 11.49, y, 11.49, "OUTN", "CMS", 1)
-    y += 15.0
+    stick.capacitor(-half + 3.5, y, 19.8, "OUTP", "CMS", -1)
+    stick.capacitor(half - 3.5 - 19.8, y, 19.8, "OUTN", "CMS", 1)
+    y += 23.0
 
     # Draw the resistors: nulling pair, sense chains and the reference divider
     y = stick.resistor_chain(y, 7.47, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})

@@ -8,8 +8,8 @@ XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ;
 
 * Input pair and tail
 XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 80 uA, 8x the bias diode, keeps 70 mV above Vdsat at ss -40 C with VCM 0.5 V
-XM1 XP INP TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=4 as=50.88p ad=36.48p ps=290.12u pd=193.52u ; 461 um^2 per side for flicker noise and offset, 0.5 uA per square
-XM2 XN INN TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=4 as=50.88p ad=36.48p ps=290.12u pd=193.52u ; matches M1
+XM1 XP INP TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; 461 um^2 per side for flicker noise and offset, 0.5 uA per square
+XM2 XN INN TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; matches M1
 
 * First-stage loads, fixed part and CMFB part
 XM3 XP PB VDD VDD sg13_lv_pmos w=28u l=5u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 30 uA, long and at high overdrive for low gm and flicker
@@ -20,10 +20,10 @@ XM11 XP XN VDD VDD sg13_lv_pmos w=4.5u l=3u as=1.53p ad=1.53p ps=9.68u pd=9.68u 
 XM12 XN XP VDD VDD sg13_lv_pmos w=4.5u l=3u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; matches M11
 
 * Second stage
-XM7 OUTP XP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; about 200 uA, its gm sets the output pole against 2.5 pF of idle trim units
-XM8 OUTN XN VDD VDD sg13_lv_pmos w=80u l=0.5u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; matches M7
-XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=4 as=58.3p ad=41.8p ps=332.12u pd=221.52u ; about 200 uA, 4 um long for output resistance
-XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=4 as=58.3p ad=41.8p ps=332.12u pd=221.52u ; matches M9
+XM7 OUTP XP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; about 200 uA, its gm sets the output pole against 2.5 pF of idle trim units
+XM8 OUTN XN VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches M7
+XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; about 200 uA, 4 um long for output resistance
+XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; matches M9
 
 * Miller compensation with nulling resistors
 XRZP XP ZP VSS rppd w=2u l=7.47u b=0 ; 1 kohm, about 2/gm of M7, puts the zero in the left half plane
@@ -44,8 +44,8 @@ XRSN3 SN2 SN3 VSS rppd w=0.5u l=98.4u b=0
 XRSN4 SN3 SN4 VSS rppd w=0.5u l=98.4u b=0
 XRSN5 SN4 SN5 VSS rppd w=0.5u l=98.4u b=0
 XRSN6 SN5 CMS VSS rppd w=0.5u l=98.4u b=0
-XCSP OUTP CMS cap_cmim w=11.49u l=11.49u ; 200 fF across the sense resistor cancels its pole with the CMFB gate
-XCSN OUTN CMS cap_cmim w=11.49u l=11.49u ; matches XCSP
+XCSP OUTP CMS cap_cmim w=19.8u l=19.8u ; 600 fF across the sense resistor, a lead in the common-mode loop against the CMFB gate lag
+XCSN OUTN CMS cap_cmim w=19.8u l=19.8u ; matches XCSP
 
 * Common-mode reference at VDD/2
 XRR1 VDD RA1 VSS rppd w=0.5u l=98.37u b=0 ; 150 kohm a side as three straight units, 4 uA divider
