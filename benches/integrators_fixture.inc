@@ -56,3 +56,7 @@ RSV2P x2p sv2p {rservo2}
 LSV2P sv2p s2p 1e12
 RSV2N x2n sv2n {rservo2}
 LSV2N sv2n s2n 1e12
+
+* Start the operating point near the common modes
+* With the extracted core, the operating point at slow and code 31 failed both gmin and source stepping.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={0.8*vcm+0.1} v(sumn)={0.8*vcm+0.1} v(x2p)={vdd/2} v(x2n)={vdd/2}

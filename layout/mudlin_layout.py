@@ -1248,8 +1248,8 @@ def opamp1(cell):
     y += 23.0
 
     # Draw the resistors: nulling pair, sense chains and the reference divider
-    y = stick.resistor_chain(y, 7.47, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
-    y = stick.resistor_chain(y + 1.0, 7.47, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
+    y = stick.resistor_chain(y, 11.2, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
+    y = stick.resistor_chain(y + 1.0, 11.2, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTP", "SP1", "SP2", "SP3", "SP4", "SP5", "CMS"],
                              {"OUTP": -1, "CMS": -1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTN", "SN1", "SN2", "SN3", "SN4", "SN5", "CMS"],

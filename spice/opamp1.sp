@@ -26,8 +26,8 @@ XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4
 XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; matches M9
 
 * Miller compensation with nulling resistors
-XRZP XP ZP VSS rppd w=2u l=7.47u b=0 ; 1 kohm, about 2/gm of M7, puts the zero in the left half plane
-XRZN XN ZN VSS rppd w=2u l=7.47u b=0 ; matches XRZP
+XRZP XP ZP VSS rppd w=2u l=11.2u b=0 ; 1.5 kohm, about 3/gm of M7, a left-half-plane zero near 65 MHz for phase lead at crossover
+XRZN XN ZN VSS rppd w=2u l=11.2u b=0 ; matches XRZP
 XCCP ZP OUTP cap_cmim w=40.77u l=40.77u ; 2.5 pF sets 50 MHz GBW with gm of M1
 XCCN ZN OUTN cap_cmim w=40.77u l=40.77u ; matches XCCP
 
