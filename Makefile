@@ -6,7 +6,7 @@ BENCH ?= modulator
 
 LAYOUT_PYTHON ?= python3
 
-.PHONY: all modulator bench layout crossings test check clean
+.PHONY: all modulator bench layout pictures crossings test check clean
 
 all: modulator
 
@@ -21,6 +21,13 @@ bench:
 # Drawn cells into build/layout
 layout:
 	$(LAYOUT_PYTHON) layout/mudlin_layout.py build/layout
+
+# Layout pictures for the documentation
+pictures: layout
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/layout/integrator1.gds doc/layout_core.png --width 700 --height 1000
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/layout/comparator.gds doc/layout_comparator.png --width 900 --height 600
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/layout/opamp1.gds doc/layout_opamp1.png --width 500 --height 1100
+	$(LAYOUT_PYTHON) doc/plot_layout.py build/layout/network1.gds build/layout/trim_bank1.gds doc/layout_core_passives.png
 
 # Block benches at the crossings, table in doc/crossings.rst
 crossings: layout

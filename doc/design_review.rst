@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3). This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), and a review of the later work whose two layout cases (L5, L6) are entered here. This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - Integrator 2 at 0.1 V per unit reached ±480 mV per side at RC 0.82 with +0.25 FS DC and clipped at the fast, hot, 1.08 V crossing.
      - serious
      - Integrator 2 carries 0.05 V per unit. The resonator T network is worth 2.49 MΩ.
-     - The modulator bench prints ``swing1_mv`` and ``swing2_mv``. Crossing runs and a model test with clipping are pending.
+     - The modulator bench prints ``swing1_mv`` and ``swing2_mv``. The crossing runs, including the whole modulator at ff, 85 C and 1.08 V, are in ``doc/crossings.rst`` (``make crossings``). A model test with clipping is pending.
    * - DR3
      - The SNDR margin was taken from the best tone. At the worst tone, 20 µVrms gives 69.3 to 69.9 dB.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - DR6
      - The op-amp load depended on the trim code, and a 55 degree margin at code 16 fell to about 47 degrees at code 7.
      - serious
-     - Trim switches on the virtual-ground side, unselected units tied to VSS, so the output carries the whole bank at every code.
+     - Trim switches on the virtual-ground side, unselected units tied to a reference (REF, a third of the DAC swing), so the output carries the whole bank at every code.
      - opamp1 and opamp2 benches at codes 0 and 31, the worse printed.
    * - DR7
      - Code 31 gave +29.1%, short of ±30%.
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - The comparator was to be drawn but had no analog configuration, so its DRC and LVS would never run.
      - minor
      - The comparator gets its own analog configuration with its decision row.
-     - Pending until the comparator is drawn.
+     - ``signoff/comparator.toml`` of kind analog: DRC, LVS and ``comparator_decision`` on the extracted comparator alone (``benches/comparator_alone.sp``).
    * - DR9
      - CI time came to about 200 CPU-minutes.
      - minor
@@ -82,3 +82,48 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - serious
      - The model's SNDR bench must run at 45, 50 and 55% duty at each corner and print the worst.
      - The modulator bench takes a ``duty`` parameter. The model bench is pending.
+   * - C1
+     - opamp1 gain falls to 55.8 dB at ff, 85 C and 1.08 V with a 0.7 V input common mode, because the input pair keeps only 0.15 V of drain headroom under a 0.66 V virtual ground.
+     - serious
+     - Not repaired. The cause is recorded in the design notes, with one repair attempt (lower second-stage current, 120 µm by 4 µm input pair, wider loads) that gave 64.6 dB there but broke the common-mode margin and the operating point. The case is kept as a row.
+     - Rows ``opamp1_gain_supply`` and the other three ``*_supply`` rows of ``signoff/mudlin.toml`` (1.08 and 1.32 V at every corner), listed in ``signoff/pending`` with 55.9 dB extracted at fast with 1.08 V.
+   * - C2
+     - Margins too thin to survive extraction: CMFB phase margin 55.1 degrees and phase margin 57.3 degrees at fast, GBW 41.0 MHz at slow.
+     - serious
+     - Nulling resistors raised from 1 to 1.5 kΩ, and the sense capacitors from 200 to 600 fF. Extracted, the phase margin is 62.2 degrees at fast and the CMFB margin 61.5 degrees, and GBW is 44.5 MHz at slow.
+     - opamp1 rows on the extracted opamp1 at every corner, and ``core_phase_margin`` in ``signoff/core.toml``.
+   * - C3
+     - The op-amp benches opened the CMFB loop by altering the inner device ``xamp1.xrl``, which an extraction renumbers.
+     - serious
+     - opamp1 and opamp2 bring the common-mode sense (CMS) and the CMFB gate (CMG) out as ports, which integrator1 and integrator2 join. The benches break the loop between those ports.
+     - opamp1, opamp2 and core benches on the extracted opamp1.
+   * - C4
+     - Idle trim units tied to VSS leaked 0.5 to 0.63 µA per side out of the virtual ground at fast, which gave up to 0.44 mV of input offset in 10 mismatch samples at code 0.
+     - minor
+     - Idle plates tied to REF, a third of the DAC1 swing from a divider in network1. The offset fell to at most 0.009 mV (schematic) and 0.005 mV (extracted trim bank).
+     - ``trim_leakage`` bench at fast with 10 mismatch samples (``make bench BENCH=trim_leakage CORNER=fast``, no locked row).
+   * - C5
+     - The whole-modulator transient took 331 to 447 s in CI, with 186 time points a period and about 8 ms a point.
+     - minor
+     - The bench runs at reltol 1e-3 with KLU and a 5 ns step cap, and the reference has no decoupling capacitor: 218 s at tt on the schematic and about 360 s with the drawn leaves extracted. The 5-minute budget is still missed with extraction.
+     - Analysis time in the modulator run logs. ``modulator_time`` in ``signoff/pending``.
+   * - C6
+     - Four benches each rebuilt both integrators and their servos.
+     - minor
+     - One included fixture, ``benches/integrators_fixture.inc``.
+     - opamp1, opamp1_psrr, opamp2 and noise benches.
+   * - C7
+     - opamp1's output common mode sat 20 to 36 mV below VDD/2.
+     - minor
+     - Not repaired. The diode-loaded CMFB pair must absorb the current mismatch between the tail and the fixed loads. A slow second CMFB path removed the error but broke the operating point, so it is not in the netlist.
+     - The opamp1 bench prints ``out_cm_error_mv``. ``opamp1_output_cm`` in ``signoff/pending``.
+   * - L5
+     - The Miller-cap fault patched the schematic alone, which the extracted rows no longer see.
+     - serious
+     - The fault patches ``spice/opamp1.sp`` and the layout script together and rebuilds the GDS with ``make layout``, so LVS still matches and the extracted op-amp loses both capacitors. The layout fault (``rin_wrong_side.patch``) joins the P input resistor to the N virtual ground.
+     - The faults check of ``signoff/mudlin.toml`` (``spec:opamp1_phase_margin``) and of ``signoff/core.toml`` (``lvs``).
+   * - L6
+     - The CMFB margin row was met by 0.1 degree at fast, and a few femtofarads of extraction would break it.
+     - minor
+     - See C2. The extracted CMFB margin is 61.5 degrees at fast.
+     - ``opamp1_cmfb_phase_margin`` on the extracted opamp1.

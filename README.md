@@ -41,6 +41,8 @@ You need ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the package
 | `make` | runs the whole modulator at typical and prints the bitstream mean and power |
 | `make check` | runs the pytest tests, then `signoff run` on each configuration in `signoff/` |
 | `make bench BENCH=opamp1 CORNER=slow` | runs one bench at one corner while designing |
+| `make layout` | draws opamp1, network1, trim_bank1, the comparator and the integrator1 placement into `build/layout/` |
+| `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.rst` |
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items and its own wall time.
 
@@ -51,6 +53,7 @@ CI runs `.ci/run`, which installs what it needs, calls `make check` and prints t
 | `spice/` | one subcircuit a file: the leaves and the levels above (integrator1, integrator2, mudlin) |
 | `benches/` | one ngspice deck a bench |
 | `mudlin/` | Python: loop coefficients and component values, bitstream mean |
-| `signoff/` | `mudlin.toml`, the locked `mudlin.limits.toml`, and `pending` |
+| `layout/` | the klayout.db script that draws the core and the comparator |
+| `signoff/` | `mudlin.toml` (kind models), `core.toml` and `comparator.toml` (kind analog), their locked limits, and `pending` |
 | `tests/` | pytest tests, `faults/` with planted faults |
-| `doc/` | datasheet, design review, design notes |
+| `doc/` | datasheet, design review, design notes, crossing table, layout pictures |
