@@ -96,7 +96,7 @@ Integrator 1 carries 0.25 V differential per loop unit and integrator 2 carries 
 Trim
 ----
 
-Each integrator capacitor is C(code) = Cnom (0.68 + 0.02 code), so code 0 gives -32%, code 16 the nominal value and code 31 +30%. Every unit of the bank hangs from the op-amp output. A selected unit is switched to the virtual ground by a transmission gate, and an unselected unit is tied to VSS, so the op-amp sees the same load at every code. The trim procedure that picks the codes from a tester capture is not built yet.
+Each integrator capacitor is C(code) = Cnom (0.68 + 0.02 code), so code 0 gives -32%, code 16 the nominal value and code 31 +30%. Every unit of the bank hangs from the op-amp output. A selected unit is switched to the virtual ground by a transmission gate, and an unselected unit is tied to REF, a third of the DAC1 swing made by a divider in network1, so the op-amp sees the same load at every code and every idle switch is reverse biased. The trim procedure that picks the codes from a tester capture is not built yet.
 
 Whole-modulator waveform
 ------------------------
@@ -104,3 +104,16 @@ Whole-modulator waveform
 .. image:: modulator_tt.png
 
 The plot shows the first 6 µs of the modulator bench at tt with +0.25 FS DC and both codes at 16, on the schematic, from the CI sign-off run. It was made by ``doc/plot_modulator.py`` from that run's ``states.txt`` and ``bit.txt``. The integrators start at their common mode, swing out while the loop acquires, and settle within about 1 µs. The bitstream mean is taken from 4 µs on. In a separate hand run of the same deck over 2 µs, every DAC1 edge came 0.56 to 0.57 ns after a falling clock edge.
+
+Layout
+------
+
+The core (opamp1, network1 and a trim_bank1 on each side, placed as integrator1) and the comparator are drawn by ``layout/mudlin_layout.py`` with the PDK's PCells, and ``make layout`` writes their GDS to ``build/layout/``. Each leaf keeps its own cell and passes DRC in the PDK's KLayout deck and LVS against its own subcircuit (``signoff run signoff/core.toml`` and ``signoff/comparator.toml``). Every row of the specification that reads a drawn leaf simulates its capacitance-only extraction.
+
+.. image:: layout_core.png
+   :width: 45%
+
+.. image:: layout_comparator.png
+   :width: 50%
+
+In the core, the fixed C1 units and both banks' trim units are one cap_cmim unit, drawn as abutting arrays inside one ring of dummy units. The Rin and Rdac1 units of both sides are interleaved in one row with dummies at its ends. opamp1 sits above the array. Its devices are placed in mirrored rows with the input pair as a cross-quad inside a substrate ring, and each net runs in its own Metal3 column on each side, in mirrored order. The comparator is symmetric about its vertical axis, with its input pair in one ABBA row. ``make pictures`` redraws these figures from the built GDS.
