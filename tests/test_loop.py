@@ -73,8 +73,13 @@ def _rppd_lengths(cell):
 ])
 def test_netlist_resistors_follow_the_derivation(cell, instance, name):
     values = loop.component_values(loop.effective_delay())
-    width, length = _rppd_lengths(cell)[instance]
-    assert loop.rppd_resistance(width, length) == pytest.approx(values[name], rel=2e-3)
+    lengths = _rppd_lengths(cell)
+    # A long resistor is drawn as a chain of straight units named instance01, instance02 and on
+    units = [lengths[instance]] if instance in lengths else [
+        size for key, size in lengths.items() if re.fullmatch(rf"{instance}\d+", key)]
+    assert units, f"no rppd {instance} in {cell}"
+    total = sum(loop.rppd_resistance(width, length) for width, length in units)
+    assert total == pytest.approx(values[name], rel=2e-3)
 
 
 def test_dac1_is_four_input_units():
