@@ -208,3 +208,28 @@ Common-mode margin and the tail current
 ---------------------------------------
 
 With the tail raised from 80 to 120 µA, the CMFB phase margin fell from 48.5 to 38.9 degrees at fast, and halving the fast CMFB path lowered it further to 34.7 degrees (opamp1 bench, hand runs of the variants). The output common mode reaches the virtual grounds through the integrating capacitors, moves the tail node through the input pair, and the tail's output conductance (64 µS at 120 µA) feeds that back into the first-stage outputs with the sign of positive feedback. The margin depends on the ratio of that conductance to the CMFB transconductance. The sense capacitors help because the CMFB gate capacitance forms a lag with the sense resistors: 400 fF instead of 200 fF gave 6 degrees and 1 pF gave 9 degrees at fast.
+
+Finger width moved the tail current
+-----------------------------------
+
+The first opamp1 layout drew the tail as fingers of 20 µm against the 10 µm finger of the bias diode, and the input pair, M7 and M9 with wider fingers than their schematics. The extracted op-amp's output common mode sat 111 mV above VDD/2 at fast against -13 mV on the schematic. Swapping devices one at a time in the schematic showed that the tail alone gave +129 mV, because the PSP model's current at a given gate voltage depends on the finger width, so the mirror ratio was no longer 8. Every device is now drawn with the finger width of its schematic, and the extracted figure is within a few millivolts of the schematic's.
+
+Extracted margins of opamp1
+---------------------------
+
+With the layout's wiring, the common-mode margin fell from 55.1 to 51.9 degrees at fast and the differential margin to 55.4 degrees (opamp1 bench, extracted opamp1, network1 and trim_bank1). The sense capacitors went from 200 to 600 fF, which puts a lead against the lag of the CMFB gate, and the nulling resistors from 1 to 1.5 kΩ, which moves the left-half-plane zero near 65 MHz. Extracted, the margins are now 62.2 and 61.5 degrees at fast and 66.6 and 63.4 degrees at tt.
+
+Operating point of the extracted core
+-------------------------------------
+
+With the extracted core, the op-amp bench's operating point failed gmin and source stepping at code 31 and an input common mode of 0.7 V (tt, slow and slow with 1.32 V), and the transient operating point that ngspice falls back on ran into a timestep too small or for over 10 minutes. The all-schematic netlist converges at every point. A ``.nodeset`` of the integrator outputs and virtual grounds in the integrator fixture made every point of the three locked corners converge, but not slow with 1.32 V, which only the project's supply rows read. The cause is not found yet. Note that the extracted network1 holds about 40 small metal pieces that touch only capacitors.
+
+Reference decoupling and the extracted core
+-------------------------------------------
+
+With network1 and trim_bank1 extracted, the modulator bench stopped twice with a timestep too small at ``refp``, at 8.7 and 9.3 µs, and a point took about three times as long. The bench's 100 pF reference decoupling with 1 Ω of ESR was removed, so the reference is the bench's source behind 2 Ω. The extracted coupling capacitors fill the circuit matrix, and KLU halved the time a point (3 µs runs, 88.8 s with the default solver against 49.6 s).
+
+Core placement with an asymmetric op-amp
+----------------------------------------
+
+The integrator1 placement found opamp1's right INP column by mirroring its left INN column about the centre of the op-amp's bounding box. Once opamp1 had bias devices on its left side only, its columns no longer mirrored about that centre. The columns now keep mirrored places on both sides even where one side leaves a column unused, and the placement mirrors about the op-amp's own axis.
