@@ -222,7 +222,7 @@ With the layout's wiring, the common-mode margin fell from 55.1 to 51.9 degrees 
 Operating point of the extracted core
 -------------------------------------
 
-With the extracted core, the op-amp bench's operating point failed gmin and source stepping at code 31 and an input common mode of 0.7 V (tt, slow and slow with 1.32 V), and the transient operating point that ngspice falls back on ran into a timestep too small or for over 10 minutes. The all-schematic netlist converges at every point. A ``.nodeset`` of the integrator outputs and virtual grounds in the integrator fixture made every point of the three locked corners converge, but not slow with 1.32 V, which only the project's supply rows read. The cause is not found yet. Note that the extracted network1 holds about 40 small metal pieces that touch only capacitors.
+With the extracted core, the op-amp bench's operating point failed gmin and source stepping at code 31 and an input common mode of 0.7 V (tt, slow and slow with 1.32 V), and the transient operating point that ngspice falls back on ran into a timestep too small or for over 10 minutes. The all-schematic netlist converges at every point. A ``.nodeset`` of the integrator outputs and virtual grounds in the integrator fixture made every point of the three locked corners converge, but not slow with 1.32 V, which only the project's supply rows read. The opamp1 crossing run at ss, -40 C and 1.32 V met the same failure and was stopped after 24 minutes, so its rows are not measured in the crossing table. The cause is not found yet. Note that the extracted network1 holds about 40 small metal pieces that touch only capacitors.
 
 Reference decoupling and the extracted core
 -------------------------------------------
