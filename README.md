@@ -11,26 +11,26 @@ Mudlin is a current-sense front end for IHP SG13G2 microcontrollers. It digitise
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no layout yet). They are the figures of the CI sign-off run (`make check` on a clean clone, `build/signoff/mudlin/spec/values.csv`), except where a row says otherwise. The benches print the worst of trim codes 0 and 31 and of input common modes 0.5 and 0.7 V where they sweep them.
+The core (opamp1, network1 and a trim bank on each side) and the comparator are drawn, pass DRC in the PDK's KLayout deck and LVS against their subcircuits, and are judged on their capacitance-only extraction in `signoff/core.toml` and `signoff/comparator.toml`, which both end in SIGNOFF PASS. The models configuration `signoff/mudlin.toml` simulates the extracted comparator, but still the schematics of the core, because with the core extracted the op-amp and noise benches' operating point fails at some points (see `signoff/pending`). Each figure below names the run that made it and whether it is extracted or schematic. The benches print the worst of trim codes 0 and 31 and of input common modes 0.5 and 0.7 V where they sweep them.
 
-| figure | limit | tt | slow | fast | bench |
+| figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| bitstream mean error at +0.25 FS, untrimmed, common mode 0.6 V (% FS) | ±1.5 | -0.13 | | | modulator |
-| the same, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | -0.136 | -0.109 | -0.164 | modulator |
-| the same, worst of 8 mismatch samples (% FS) | ±1.5 | -0.286 | | | modulator |
-| power (mW) | 1.6 | 0.965 | | | modulator |
-| integrator 1 / 2 peak swing per side, worst of the runs at that corner (mV) | | 198 / 89 | 153 / 67 | 296 / 163 | modulator, run log |
-| opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | opamp1 |
-| opamp1 GBW (MHz) | 40 | 49.0 | 41.0 | 59.6 | opamp1 |
-| opamp1 phase margin (deg) | 55 | 61.1 | 66.8 | 57.3 | opamp1 |
-| opamp1 CMFB phase margin (deg) | 55 | 57.9 | 61.8 | 55.1 | opamp1 |
-| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 75.3 | | | opamp1_psrr |
-| opamp2 phase margin / CMFB phase margin (deg) | 55 | 72.2 / 63.8 | 73.8 / 65.3 | 71.2 / 62.5 | opamp2 |
-| comparator decision, 1 mV (ns) | 20 at slow | | 1.74 | | comparator |
-| bias start-up after VDD reaches 90% (µs) | 10 | 0 | 1.27 | 0 | bias |
-| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.64 | 8.74 | 10.48 | noise |
+| core loop phase margin, drawn core alone, fixed next-stage load (deg) | 55 | 59.4 | | 57.2 | extracted, `signoff sim signoff/core.toml core`, before the 1.5 kΩ nulling resistors |
+| opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | extracted, opamp1 bench with opamp1, network1 and trim_bank1 extracted (hand runs of `signoff sim signoff/mudlin.toml opamp1`) |
+| opamp1 GBW (MHz) | 40 | 52.6 | 44.5 | 63.3 | extracted, the same runs |
+| opamp1 phase margin (deg) | 55 | 66.6 | 72.7 | 62.2 | extracted, the same runs |
+| opamp1 CMFB phase margin (deg) | 55 | 63.4 | 65.7 | 61.5 | extracted, the same runs |
+| opamp1 gain at 1.08 V (dB) | 60 | 62.8 | 75.5 | 55.9 | extracted, the same runs; missed at fast, listed in `signoff/pending` |
+| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.3 | | | extracted core, hand run of the opamp1_psrr bench |
+| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | | 8.74 | | extracted core, hand run of the noise bench |
+| comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
+| comparator decision in the feedback chain (ns) | 20 at slow | | 3.55 | | extracted comparator, comparator bench |
+| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.05 | | | schematic with network1 and trim_bank1 extracted, hand run of the modulator bench |
+| the same at ff, 85 C, 1.08 V, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | | | -0.157 | crossing run, `make crossings` |
+| power (mW) | 1.6 | 0.982 | | | schematic with network1 and trim_bank1 extracted, hand run of the modulator bench |
+| trim bank leakage offset at code 0, 10 mismatch samples (mV) | | | | 0.005 | extracted trim bank, trim_leakage bench |
 
-Without mismatch the op-amp is exactly symmetric and the PSRR bench prints 220 to 240 dB, which is numerical residue, so only the mismatch row tells anything. The swing figures are project figures, read from the modulator runs' logs of the same CI run, because no locked row holds them. The SNDR, trimmed integrator and model agreement rows are not built yet, and the core is not drawn yet. Every open item is listed in `signoff/pending`, which CI prints.
+The locked rows of `signoff/mudlin.toml` are judged by CI on the schematic of the core, and CI prints them in its log (`build/signoff/mudlin/spec/values.csv`). `doc/crossings.rst` holds every crossing run. The SNDR, trimmed integrator and model agreement rows are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
