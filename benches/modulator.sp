@@ -8,14 +8,17 @@
 .include ../spice/mudlin.sp
 
 * Supplies and reference
-* The reference is the bench's clean source behind 2 ohm, with no decoupling capacitor. A capacitor with
-* 1 ohm of ESR gave a stiff pole against the DAC drivers' current steps, and runs on the extracted core
-* stopped at random with a timestep too small at refp.
+* The decoupling capacitors carry 1 ohm of ESR. Without it the stiff 0.2 ns pole at the
+* reference stopped some runs with a timestep too small.
 VDD vdd 0 {vdd}
 VREFP refp_source 0 {vrefp}
 RREFP refp_source refp 2
+CREFP refp refp_esr 100p
+RREFPESR refp_esr 0 1
 VREFN refn_source 0 {vrefn}
 RREFN refn_source refn 2
+CREFN refn refn_esr 100p
+RREFNESR refn_esr 0 1
 
 * Input at +0.25 FS, 62.5 mV differential
 VINP inp_source 0 {vcm + 0.03125}
@@ -45,13 +48,7 @@ CBIT bit 0 1p
 
 .control
 set wr_singlescale
-
-* Run at the default reltol with KLU, and let steps grow to 5 ns between clock edges
-* The configuration's reltol of 1e-4 and the 1 ns step cap took 444 s at tt on the schematic. These settings
-* took 218 s, with the same mean within 0.001% FS and peak swings 2% lower, because fewer points land on each
-* peak. The extracted core's coupling capacitors fill the matrix, and KLU then halves the time a point.
-option reltol=1e-3 klu
-tran 1n 20.02u 0 5n
+tran 1n 20.02u
 wrdata bit.txt v(bit)
 
 * Power while converting, after start-up
