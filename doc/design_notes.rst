@@ -106,7 +106,7 @@ Idle trim plates were tied to VSS, so each idle NMOS switch sat at zero gate-sou
 Slow whole-modulator transient
 ------------------------------
 
-The modulator bench took 444 s of analysis time at tt, with 186 time points a clock period and about 8 ms a point. Most points sit within 2.5 ns of the two clock edges, where the comparator regenerates and the DAC drivers switch, and the configuration's reltol of 1e-4 made those steps small. The 1 ns print step also capped every step between the edges. The bench now runs its transient at reltol 1e-3 with a 5 ns step cap, which took 218 s at tt. The mean moved by 0.001% FS and the peak swings by 2%, so the swing figures are read with that resolution.
+The modulator bench took 444 s of analysis time at tt, with 186 time points a clock period and about 8 ms a point. Most points sit within 2.5 ns of the two clock edges, where the comparator regenerates and the DAC drivers switch, and the configuration's reltol of 1e-4 made those steps small. The 1 ns print step also capped every step between the edges. A transient at reltol 1e-3 with a 5 ns step cap took 218 s at tt in a hand run, with the same mean within 0.001% FS and peak swings 2% lower. In a clean-clone CI run these settings, with KLU and without the reference decoupling, stopped 2 of 23 modulator runs with a timestep too small at ``refp`` (slow with a 0.5 V common mode, and mismatch sample 6 at tt). The bench is back at the configuration's reltol, the 1 ns step and the decoupled reference of the last landed CI, so the run time is not improved yet.
 
 Vias off the 5 nm grid in the passive arrays
 --------------------------------------------
@@ -227,7 +227,7 @@ With the extracted core, the op-amp bench's operating point failed gmin and sour
 Reference decoupling and the extracted core
 -------------------------------------------
 
-With network1 and trim_bank1 extracted, the modulator bench stopped twice with a timestep too small at ``refp``, at 8.7 and 9.3 µs, and a point took about three times as long. The bench's 100 pF reference decoupling with 1 Ω of ESR was removed, so the reference is the bench's source behind 2 Ω. The extracted coupling capacitors fill the circuit matrix, and KLU halved the time a point (3 µs runs, 88.8 s with the default solver against 49.6 s).
+With network1 and trim_bank1 extracted, the modulator bench stopped twice with a timestep too small at ``refp``, at 8.7 and 9.3 µs, and a point took about three times as long. Removing the bench's 100 pF reference decoupling let a hand run finish, and KLU halved the time a point (3 µs runs, 88.8 s with the default solver against 49.6 s), because the extracted coupling capacitors fill the circuit matrix. The same settings still stopped 2 of 23 runs in CI on the schematic core, so they were taken out again (see the entry on the slow transient).
 
 Core placement with an asymmetric op-amp
 ----------------------------------------

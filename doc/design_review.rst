@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - C5
      - The whole-modulator transient took 331 to 447 s in CI, with 186 time points a period and about 8 ms a point.
      - minor
-     - The bench runs at reltol 1e-3 with KLU and a 5 ns step cap, and the reference has no decoupling capacitor: 218 s at tt on the schematic and about 360 s with the drawn leaves extracted. The 5-minute budget is still missed with extraction.
+     - Not repaired. The time goes to the points within 2.5 ns of each clock edge, about 8 ms each. reltol 1e-3 with a 5 ns step cap took 218 s at tt by hand, but with KLU and no reference decoupling it stopped 2 of 23 CI runs at ``refp``, so the bench keeps its old settings.
      - Analysis time in the modulator run logs. ``modulator_time`` in ``signoff/pending``.
    * - C6
      - Four benches each rebuilt both integrators and their servos.
