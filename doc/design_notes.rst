@@ -222,7 +222,9 @@ With the layout's wiring, the common-mode margin fell from 55.1 to 51.9 degrees 
 Operating point of the extracted core
 -------------------------------------
 
-With the extracted core, the op-amp bench's operating point failed gmin and source stepping at code 31 and an input common mode of 0.7 V (tt, slow and slow with 1.32 V), and the transient operating point that ngspice falls back on ran into a timestep too small or for over 10 minutes. The all-schematic netlist converges at every point. A ``.nodeset`` of the integrator outputs and virtual grounds in the integrator fixture made every point of the three locked corners converge, but not slow with 1.32 V, which only the project's supply rows read. The opamp1 crossing run at ss, -40 C and 1.32 V met the same failure and was stopped after 24 minutes, so its rows are not measured in the crossing table. The cause is not found yet. Note that the extracted network1 holds about 40 small metal pieces that touch only capacitors.
+With the extracted core, the op-amp bench's operating point failed gmin and source stepping at code 31 and an input common mode of 0.7 V (slow with 1.32 V), the noise bench's failed at fast with a singular matrix at a node of opamp1's sense chain, and the transient operating point that ngspice falls back on ran into a timestep too small or for over 10 minutes. The all-schematic netlist converges at every point. The opamp1 crossing run at ss, -40 C and 1.32 V met the same failure.
+
+The cause is in the extraction. Magic gives the body of every rppd unit a net of its own, which touches only the body's wiring capacitors (20 such nets in opamp1, 86 in network1), and the simulated netlist ties each of them to ground through 1e15 Ω. Those nodes leave the circuit matrix almost singular. In a copy of the fast noise deck, 1 GΩ from each of those nets to VSS let the operating point converge in 7 s, and so did ngspice's ``rshunt`` option of 1e10 Ω on every node, in 1 s. The models configuration now runs every bench with ``rshunt=1e10``. On the extracted opamp1 at slow it moved the gain by 0.004 dB, the GBW by 0.003 MHz, both phase margins by less than 0.005 degrees and the output common mode by 0.1 mV (opamp1 bench with and without it, same layout). With it, the opamp1 bench converged at slow with 1.32 V and the noise bench at fast, which both failed before. The bodies' capacitance stays in the netlist on those nets.
 
 Reference decoupling and the extracted core
 -------------------------------------------
