@@ -46,9 +46,9 @@ CBIT bit 0 1p
 
 .save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp) i(vdd) i(vrefp)
 
-* Truncation error limit twice the default, with the configuration's reltol
-* Newton keeps reltol 1e-4, because reltol 1e-3 let the integrator states drift by millivolts.
-* A trtol of 28 stopped the slow run at a 0.5 V common mode with a timestep too small at refp.
+* Loosen the truncation check to twice the default
+* reltol stays at 1e-4, because 1e-3 also loosens Newton and let the integrator states drift by
+* millivolts. trtol 28 stopped the slow run at a 0.5 V common mode with a timestep too small at refp.
 .option trtol=14
 
 .control
