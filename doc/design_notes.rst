@@ -108,6 +108,41 @@ Slow whole-modulator transient
 
 The modulator bench took 444 s of analysis time at tt, with 186 time points a clock period and about 8 ms a point. Most points sit within 2.5 ns of the two clock edges, where the comparator regenerates and the DAC drivers switch, and the configuration's reltol of 1e-4 made those steps small. The 1 ns print step also capped every step between the edges. A transient at reltol 1e-3 with a 5 ns step cap took 218 s at tt in a hand run, with the same mean within 0.001% FS and peak swings 2% lower. In a clean-clone CI run these settings, with KLU and without the reference decoupling, stopped 2 of 23 modulator runs with a timestep too small at ``refp`` (slow with a 0.5 V common mode, and mismatch sample 6 at tt). The bench is back at the configuration's reltol, the 1 ns step and the decoupled reference of the last landed CI, so the run time is not improved yet.
 
+Truncation limit of the whole-modulator transient
+-------------------------------------------------
+
+At the configuration's settings (reltol 1e-4, gear, and the 1 ns print step as the step cap) the modulator bench takes 180 time points a clock period at tt, with 4.1 Newton iterations a point, and one attempted point in five is rejected (``rusage all`` over the first 6 µs). The matrix holds 1852 equations, because every rppd unit adds a thermal node, and 9097 non-zeros. Loading the 244 PSP and 116 r3_cmc devices takes 84% of the analysis time, the factorization 9%, and the solve and the truncation check 2% each, so the run time follows the number of iterations. About 125 points a period fall within 2.5 ns after the two clock edges, at steps of 10 to 100 ps while the comparator, the retimer and the DAC drivers switch. The other 55 sit at the 1 ns cap. About 30 of those points fall during the two 0.5 ns clock edges themselves, where each of the clock source's four breakpoints a period restarts the step at 50 ps and first order. Everything outside the load, the factorization, the solve and the truncation check, output of the nine saved vectors included, takes 2.5% of the time, and the operating point converges by dynamic gmin stepping in about 1 s.
+
+The steps at the edges are set by the truncation error of the small charges, those of the logic gates and of the extracted comparator's capacitors, which lie below chgtol (1e-14 C). Loosening only the larger charges (trtol 28 with chgtol 2.5e-15) still left 143 points a period. Loosening the small charges is also what stops runs. With trtol 200, chgtol 1e-13 or chgtol 1e-12, the tt run stopped with a timestep too small at ``refp`` within 6 µs, and trtol 28 with a 2 ns cap stopped the slow run at a 0.5 V common mode after 16 µs. Each stop came after steps of 0.1 to 0.2 ns in the first 1.3 ns after a rising clock edge, and Newton then failed at every shorter step down to 2.5e-21 s. ``refp`` is only the first free node that the convergence check reads, so the name does not locate the cause. At chgtol 1e-13, itl4 = 100 and KLU stopped at the same time, while 10 Ω of ESR on the decoupling or gmin = 1e-10 let that run finish. The 10 Ω ESR did not save the runs at trtol 200 or chgtol 1e-12, so it is no fix.
+
+reltol 1e-3 gives as few points as trtol 70 (110 a period), but it also loosens the Newton check, and the integrator states left the reference run by millivolts within 2.6 µs. trtol 70 at reltol 1e-4 followed the reference bit for bit over the same 6 µs. KLU roughly halves the factorization, which saves 4% of the time, and a 5 ns cap alone saves 8% of the iterations, because points between the edges converge in fewer iterations.
+
+The bench now sets trtol to 14, twice the default, and caps the step at 5 ns, with the configuration's reltol and the sparse solver. Its bitstream follows the reference bit for bit over all 316 periods at tt.
+
+The two tt runs below ran side by side on the same machine, so their times compare. The reference is a direct ngspice rerun of the run folder that ``signoff sim signoff/mudlin.toml modulator --corner tt --samples 0`` wrote with the old bench, and the new bench ran through ``signoff sim signoff/mudlin.toml modulator --corner tt --at vcm=0.6 --samples 0``.
+
+=====================  ==========  ===========  ===========  ==============  ========  =========  =========
+tt                     analysis s  points       iterations   mean_error_pct  power_mw  swing1_mv  swing2_mv
+=====================  ==========  ===========  ===========  ==============  ========  =========  =========
+reltol 1e-4, 1 ns      646         57 691       238 188      -0.0563         0.98269   201.17     90.53
+trtol 14, 5 ns         494         37 160       184 348      -0.0563         0.98267   201.18     90.58
+=====================  ==========  ===========  ===========  ==============  ========  =========  =========
+
+The run takes 0.77 of the reference's iterations and time, so the 331 to 447 s of analysis time in CI should come to about 255 to 345 s, which is within the 5-minute budget at tt only on a lightly loaded runner. trtol 28 took 0.65 of the reference, but it stopped the slow run and lowered both peak swings by 2%, because its trajectory left the reference's in the first microsecond.
+
+The new setting finished the two cases that stopped in CI with the faster settings, and fast at 0.7 V and slow at 1.32 V, each through ``signoff sim`` at the named corner with ``--samples 0`` (mismatch sample 6 as a direct rerun of the tt deck with the kit's mismatch libraries and seed 6). The analysis times are from the same shared machine as the table above.
+
+===============================  ==========  ==============  ========  =========  =========
+run                              analysis s  mean_error_pct  power_mw  swing1_mv  swing2_mv
+===============================  ==========  ==============  ========  =========  =========
+slow, vcm 0.5 V                  487         -0.0113         0.65653   135.75     61.36
+fast, vcm 0.7 V                  383         -0.1019         1.4535    358.75     214.88
+slow, 1.32 V                     447         -0.0113         0.84695   141.67     63.11
+tt, mismatch sample 6            427         -0.0361         0.97587   198.00     83.10
+===============================  ==========  ==============  ========  =========  =========
+
+The old settings were rerun on the same two decks as the first and last rows. Mismatch sample 6 kept its bitstream bit for bit, with the same mean, 0.02% more swing1 and 0.1% less swing2. At slow with a 0.5 V common mode the bitstreams split at 12.3 µs, the mean moved from -0.0089 to -0.0113% FS and swing1 by 0.03%, but swing2 fell by 3.0% (from 63.25 mV), because the old run's largest peak of integrator 2 came at 14.7 µs, after the split. Up to the split the peaks agree within 1%. A peak taken over a run that ends on another bitstream moves by a few percent, so you should compare swings only between runs whose bitstreams agree.
+
 Vias off the 5 nm grid in the passive arrays
 --------------------------------------------
 
