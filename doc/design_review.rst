@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - C5
      - The whole-modulator transient took 331 to 447 s in CI, with 186 time points a period and about 8 ms a point.
      - minor
-     - Not repaired. The time goes to the points within 2.5 ns of each clock edge, about 8 ms each. reltol 1e-3 with a 5 ns step cap took 218 s at tt by hand, but with KLU and no reference decoupling it stopped 2 of 23 CI runs at ``refp``, so the bench keeps its old settings.
+     - Partly repaired. The time goes to the device evaluation at the points within 2.5 ns of each clock edge. The bench now sets trtol 14 and a 5 ns step cap, at the configuration's reltol, which took 0.77 of the time at tt with the same bitstream and finished the runs that stopped before. With the core extracted it still takes 563 s at tt.
      - Analysis time in the modulator run logs. ``modulator_time`` in ``signoff/pending``.
    * - C6
      - Four benches each rebuilt both integrators and their servos.
