@@ -206,7 +206,7 @@ The output common mode sat 20 to 42 mV below VDD/2 at the locked corners, 82 mV 
 
 A slow second CMFB path was tried. A PMOS-input pair with an NMOS mirror compares the sensed common mode with VDD/2 and drives the gates of the fixed loads, whose gate capacitance integrates it. The error fell to between -0.6 and -4 mV at every corner and crossing. It also made the operating point hard to find: every analysis needed gmin stepping, and some runs fell back to a transient operating point that failed or ran for over 20 minutes (fast with 1.08 V, and slow with the second stage at 200 µA). This change is not in the netlist yet.
 
-The cause is now removed at the fixed loads. Their reference current no longer comes from a plain copy of the bias diode. XMBP is one finger of the tail, and its drain is held at the tail's voltage by the replica pair XMR1 and XMR2, one eighth of M1 and M2 at the same current density, with their gates on the two inputs. The fixed loads then follow the tail current over the input common mode and the supply, and the CMFB pair stays within 1 to 2.5 µA of balance. The output common mode now sits between -13 and +7 mV of VDD/2 at every corner and crossing (opamp1 bench), with a single CMFB path, so the operating point is found as before. The last 10 mV come from the current of M11 and M12 and from the replica pair, which leaves saturation at ff, 85 C, 1.08 V and 0.7 V of input common mode.
+The cause is now removed at the fixed loads. Their reference current no longer comes from a plain copy of the bias diode. XMBP is one finger of the tail, and its drain is held at the tail's voltage by the replica pair XMR1 and XMR2, one eighth of M1 and M2 at the same current density, with their gates on the two inputs. The fixed loads then follow the tail current over the input common mode and the supply, and the CMFB pair stays within 1 to 2.5 µA of balance. The output common mode now sits between -13 and +7 mV of VDD/2 at the corners and crossings run so far (opamp1 bench at tt, slow, fast, ff with 1.08 V, ss with 1.32 V and tt at both supplies), with a single CMFB path, so the operating point is found as before. The last 10 mV come from the current of M11 and M12 and from the replica pair, which leaves saturation at ff, 85 C, 1.08 V and 0.7 V of input common mode.
 
 Common-mode margin and the tail current
 ---------------------------------------
