@@ -232,16 +232,12 @@ At ff, 85 C and 1.08 V with an input common mode of 0.7 V, opamp1 gave 55.8 dB a
 
 Runs of a first repair on the schematic showed that each of these helps the gain at that point: the second stage at about 140 µA instead of 200 µA (M9 of 160 µm by 4 µm), which lowers the M7 source-gate voltage by about 50 mV and raises the second-stage gain, an input pair of 120 µm by 4 µm, whose higher gate voltage leaves more drain headroom than 192 µm by 2.4 µm at the same area, and wider fixed loads (80 µm by 6 µm) at a lower overdrive. With these and the slow CMFB path below, the gain was 64.6 dB at that point (trim code 0, the code 31 run did not finish) and 77.6 dB at slow, but the GBW at slow fell to 32.5 MHz, so the Miller capacitors must be resized.
 
-The repair that is now in the netlist keeps the tail at 80 µA and the Miller capacitors at 2.5 pF. M7 is twice as wide (160 µm by 0.5 µm) and runs at about 140 µA (M9 of 160 µm by 4 µm), which lowers its source-gate voltage by about 70 mV. The input pair is 192 µm by 4 µm, because the longer channel raises its gate-source voltage by about 30 mV and lowers its output conductance, while its area of 768 µm² keeps the flicker noise at 9.56 µVrms at tt. The 120 µm by 4 µm pair gave the most headroom but 10.3 µVrms, because its lower gm raises the share of the small CMFB loads M5 and M6, which carry 44% of the noise. The fixed loads are 96 µm by 6 µm at a lower overdrive, so that they stay saturated with only the M7 source-gate voltage across them, and the nulling resistors are 2.4 kΩ. At ff, 85 C and 1.08 V the input pair now has 0.10 V above its saturation voltage and the gain is 62.1 dB at an input common mode of 0.7 V (opamp1 bench at each corner and crossing, design runs on a copy of the configuration).
-
 Output common mode below VDD/2
 -------------------------------
 
 The output common mode sat 20 to 42 mV below VDD/2 at the locked corners, 82 mV below at ss, -40 C and 1.32 V, and 39 mV above at ff, 85 C and 1.08 V (opamp1 bench over the corners and the crossings). The CMFB pair has diode loads, so it must be unbalanced by the whole current mismatch between the tail half and the fixed loads, which reaches 3 to 7 µA with the input common mode through the tail's output conductance. That needs 25 to 40 mV at its input, and the loop gain does not reduce it because the mismatch enters ahead of it.
 
 A slow second CMFB path was tried. A PMOS-input pair with an NMOS mirror compares the sensed common mode with VDD/2 and drives the gates of the fixed loads, whose gate capacitance integrates it. The error fell to between -0.6 and -4 mV at every corner and crossing. It also made the operating point hard to find: every analysis needed gmin stepping, and some runs fell back to a transient operating point that failed or ran for over 20 minutes (fast with 1.08 V, and slow with the second stage at 200 µA). This change is not in the netlist yet.
-
-The cause is now removed at the fixed loads. Their reference current no longer comes from a plain copy of the bias diode. XMBP is one finger of the tail, and its drain is held at the tail's voltage by the replica pair XMR1 and XMR2, one eighth of M1 and M2 at the same current density, with their gates on the two inputs. The fixed loads then follow the tail current over the input common mode and the supply, and the CMFB pair stays within 1 to 2.5 µA of balance. The output common mode now sits between -13 and +7 mV of VDD/2 at the corners and crossings run so far (opamp1 bench at tt, slow, fast, ff with 1.08 V, ss with 1.32 V and tt at both supplies), with a single CMFB path, so the operating point is found as before. The last 10 mV come from the current of M11 and M12 and from the replica pair, which leaves saturation at ff, 85 C, 1.08 V and 0.7 V of input common mode.
 
 Common-mode margin and the tail current
 ---------------------------------------
@@ -274,14 +270,3 @@ Core placement with an asymmetric op-amp
 ----------------------------------------
 
 The integrator1 placement found opamp1's right INP column by mirroring its left INN column about the centre of the op-amp's bounding box. Once opamp1 had bias devices on its left side only, its columns no longer mirrored about that centre. The columns now keep mirrored places on both sides even where one side leaves a column unused, and the placement mirrors about the op-amp's own axis.
-
-Cross-coupled loads past full cancellation
-------------------------------------------
-
-With M7 twice as wide, M11 and M12 (then 4.5 µm by 3 µm) took a larger share of the first-stage current, and at ss, -40 C and 1.32 V their gm reached 14.4 µS against 14.2 µS of output conductance at the first-stage outputs, where the input pair has 0.6 V across it. The first stage was then bistable on its own. The op-amp bench showed 104.7 dB of gain at that crossing and 90.6 dB at slow with 1.32 V, and every operating point there needed the transient fallback, which failed at some points. M11 and M12 are now 3.5 µm by 3 µm, which cancels at most 80% of the output conductance at that crossing, and the fixed loads are 96 µm by 6 µm so that the gain at ff, 85 C and 1.08 V stays above 62 dB. Note that the ratio of the two is largest where the input pair has the most drain voltage, cold and at 1.32 V, so you must check it there after any change to M7, M11 or the input pair.
-
-Operating point at trim code 31
--------------------------------
-
-The op-amp bench's operating point at trim code 31 is close to the edge of what ngspice's stepping finds, on the old netlist as well. With only the nulling resistors changed from 1.5 to 1.3 kΩ, the old opamp1 failed dynamic and true gmin stepping at fast, code 31 and 0.7 V and was saved by source stepping. During the repair above, several sizings that differ only in the nulling resistor (2.2 and 2.7 kΩ) fell into a transient operating point at fast or at ff, 85 C, 1.08 V, code 31, while 1.9, 2.0 and 2.4 kΩ converged at the same point. The nulling resistor carries no current at DC, so the failure lies in the stepping path, not in the solution. A singular matrix is reported first at an internal node of opamp2's nulling resistor. You should run the whole opamp1 bench at every corner and crossing after any change to opamp1, because a change that looks unrelated can move a code 31 point into a transient operating point. The netlist in its present state still falls into a transient operating point at code 31 at fast (0.5 V of input common mode) and at slow (opamp1 bench), although it converges at tt, at ff, 85 C and 1.08 V, at ss, -40 C and 1.32 V and at slow with 1.32 V. The cause of the failed stepping is not found yet, so the repair above is not ready for the models configuration.
-
