@@ -239,6 +239,15 @@ The output common mode sat 20 to 42 mV below VDD/2 at the locked corners, 82 mV 
 
 A slow second CMFB path was tried. A PMOS-input pair with an NMOS mirror compares the sensed common mode with VDD/2 and drives the gates of the fixed loads, whose gate capacitance integrates it. The error fell to between -0.6 and -4 mV at every corner and crossing. It also made the operating point hard to find: every analysis needed gmin stepping, and some runs fell back to a transient operating point that failed or ran for over 20 minutes (fast with 1.08 V, and slow with the second stage at 200 µA). This change is not in the netlist yet.
 
+Second repair of the gain and the output common mode
+----------------------------------------------------
+
+A second repair was drawn and extracted but is not in the netlist. M7 and M8 went to 160 µm by 0.5 µm at about 140 µA (M9 of 160 µm by 4 µm), which lowers their source-gate voltage by about 70 mV, the input pair to 192 µm by 4 µm (768 µm², about 30 mV more gate-source voltage), the fixed loads to 96 µm by 6 µm at a lower overdrive, M11 and M12 to 3.5 µm by 3 µm, the nulling resistors to 2.4 kΩ and the sense capacitors to 1 pF. The fixed loads took their reference from one tail finger (XMBP) whose drain was held at the tail's voltage by a replica pair, one eighth of M1 and M2 with their gates on the two inputs, so that the loads followed the tail current over the input common mode and the supply. On the schematic this gave 62.1 dB at ff, 85 C and 1.08 V, output common-mode errors of -13 to +7 mV, 9.56 µVrms of noise at tt and 393 µA of supply current at tt, and the extracted core passed ``signoff run signoff/core.toml`` with a 59.0 degree core margin.
+
+With it the opamp1 bench fell into a transient operating point at trim code 31 at tt with 1.08 V, at slow and at fast with the extracted core, and at fast on the schematic, where ngspice then stopped on NaN node voltages. A copy of the fast schematic deck with the replica pair taken out (XMBP's drain back on PB) found all four operating points by direct Newton in 10 s, against two transient fallbacks and 41 s with the pair. The pair stacks the load reference on the inputs, so during the Newton iterations the load current depends on the input common mode through XMBP whenever XMBP leaves saturation, and that loop is what the stepping cannot follow. Without the pair the output common mode was 81 mV below VDD/2 at fast, which is no repair of C7. The netlist and layout went back to the first design, which converges at every corner with the shunt of the entry on the extracted core's operating point. A repair must give the load reference its tracking without tying it to the inputs, for example from the tail node itself through a follower.
+
+Before that, M11 and M12 at 4.5 µm by 3 µm with the wider M7 cancelled 101% of the first-stage output conductance at ss, -40 C and 1.32 V, so the first stage was bistable on its own (104.7 dB of gain there and transient operating points). The ratio is largest cold and at 1.32 V, where the input pair has the most drain voltage, so it must be checked there after any change to M7, M11 or the input pair.
+
 Common-mode margin and the tail current
 ---------------------------------------
 
