@@ -11,26 +11,29 @@ Mudlin is a current-sense front end for IHP SG13G2 microcontrollers. It digitise
 
 ## Results
 
-The core (opamp1, network1 and a trim bank on each side) and the comparator are drawn, pass DRC in the PDK's KLayout deck and LVS against their subcircuits, and are judged on their capacitance-only extraction in `signoff/core.toml` and `signoff/comparator.toml`, which both end in SIGNOFF PASS. The models configuration `signoff/mudlin.toml` simulates the extracted comparator, but still the schematics of the core, because with the core extracted the op-amp and noise benches' operating point fails at some points (see `signoff/pending`). Each figure below names the run that made it and whether it is extracted or schematic. The benches print the worst of trim codes 0 and 31 and of input common modes 0.5 and 0.7 V where they sweep them.
+The core (opamp1, network1 and a trim bank on each side) and the comparator are drawn, pass DRC in the PDK's KLayout deck and LVS against their subcircuits, and are judged on their capacitance-only extraction in `signoff/core.toml` and `signoff/comparator.toml`, which both end in SIGNOFF PASS. The models configuration `signoff/mudlin.toml` simulates all four drawn leaves extracted, so every opamp1, PSRR, noise, mean, power and comparator row is judged on the extracted netlists. Its benches run with a 1e10 Ω shunt from every node to ground, because the extraction leaves each poly resistor's body as a net with only capacitors (see the design notes). Each figure below names the run that made it. The benches print the worst of trim codes 0 and 31 and of input common modes 0.5 and 0.7 V where they sweep them.
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
 | core loop phase margin, drawn core alone, fixed next-stage load (deg) | 55 | 59.4 | | 57.2 | extracted, `signoff sim signoff/core.toml core`, before the 1.5 kΩ nulling resistors |
-| opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | extracted, opamp1 bench with opamp1, network1 and trim_bank1 extracted (hand runs of `signoff sim signoff/mudlin.toml opamp1`) |
+| opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | extracted, hand runs of `signoff sim signoff/mudlin.toml opamp1 --samples 0` (slow with the shunt, tt and fast before it) |
 | opamp1 GBW (MHz) | 40 | 52.6 | 44.5 | 63.3 | extracted, the same runs |
 | opamp1 phase margin (deg) | 55 | 66.6 | 72.7 | 62.2 | extracted, the same runs |
 | opamp1 CMFB phase margin (deg) | 55 | 63.4 | 65.7 | 61.5 | extracted, the same runs |
 | opamp1 gain at 1.08 V (dB) | 60 | 62.8 | 75.5 | 55.9 | extracted, the same runs; missed at fast, listed in `signoff/pending` |
-| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.3 | | | extracted core, hand run of the opamp1_psrr bench |
-| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | | 8.74 | | extracted core, hand run of the noise bench |
+| opamp1 output common mode against VDD/2, worst (mV) | | -36.3 | -88.8 at 1.32 V | 39.1 at 1.08 V | extracted, the same runs; listed in `signoff/pending` |
+| opamp1 differential PSRR (dB) | 46 | 93.9 | | | extracted, hand run of `signoff sim signoff/mudlin.toml opamp1_psrr --corner tt --samples 0` |
+| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.3 | | | extracted core, hand run of the opamp1_psrr bench before the shunt |
+| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.64 | | 10.38 | extracted, hand runs of `signoff sim signoff/mudlin.toml noise --samples 0` |
 | comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
 | comparator decision in the feedback chain (ns) | 20 at slow | | 3.55 | | extracted comparator, comparator bench |
-| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.05 | | | schematic with network1 and trim_bank1 extracted, hand run of the modulator bench |
-| the same at ff, 85 C, 1.08 V, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | | | -0.157 | crossing run, `make crossings` |
-| power (mW) | 1.6 | 0.982 | | | schematic with network1 and trim_bank1 extracted, hand run of the modulator bench |
-| trim bank leakage offset at code 0, 10 mismatch samples (mV) | | | | 0.005 | extracted trim bank, trim_leakage bench |
+| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.052 | -0.015 at 0.5 V | -0.083 at 0.7 V | extracted, hand runs of `signoff sim signoff/mudlin.toml modulator --samples 0 --at vcm=...` |
+| the same at ff, 85 C, 1.08 V, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
+| power (mW) | 1.6 | 0.983 | | | extracted, the tt modulator run above |
+| whole-modulator analysis time at tt (s) | 300 (plan budget) | 564 | | | extracted, the tt modulator run above; listed in `signoff/pending` |
+| trim bank leakage offset at code 0 (mV) | | | | 0.000 | extracted, `signoff sim signoff/mudlin.toml trim_leakage --corner fast --samples 0` (0.005 worst of 10 mismatch samples, hand run) |
 
-The locked rows of `signoff/mudlin.toml` are judged by CI on the schematic of the core, and CI prints them in its log (`build/signoff/mudlin/spec/values.csv`). `doc/crossings.rst` holds every crossing run. The SNDR, trimmed integrator and model agreement rows are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+CI judges every locked row of `signoff/mudlin.toml` on these netlists and prints the figures in its log (`build/signoff/mudlin/spec/values.csv`). `doc/crossings.rst` holds every crossing run. The SNDR, trimmed integrator and model agreement rows are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
