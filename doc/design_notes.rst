@@ -279,3 +279,9 @@ Core placement with an asymmetric op-amp
 ----------------------------------------
 
 The integrator1 placement found opamp1's right INP column by mirroring its left INN column about the centre of the op-amp's bounding box. Once opamp1 had bias devices on its left side only, its columns no longer mirrored about that centre. The columns now keep mirrored places on both sides even where one side leaves a column unused, and the placement mirrors about the op-amp's own axis.
+
+Crossing runs with the extracted core
+-------------------------------------
+
+``make crossings`` with all four drawn leaves extracted and the 1e10 Ω shunt measured the opamp1 bench at ss, -40 C and 1.32 V, which had stopped before. Two runs gave no figure. The modulator at ff, 85 C and 1.08 V with a 0.6 V common mode stopped with a timestep too small at ``refp`` after 2.82 µs, with the bench's trtol of 14 and its 5 ns step cap, while the 0.5 and 0.7 V runs finished with -0.099 and -0.157% FS. This is the failure that the entry on the truncation limit describes for looser settings, so trtol 14 does not remove it on the extracted core. The noise bench at ss with bcs passives, -40 C and 1.08 V failed gmin and source stepping and was stopped after 30 minutes in a transient operating point. Neither cause is mended yet, and both runs are listed in ``signoff/pending``. Note that these runs shared the machine with runs of the second opamp1 repair that hung in transient operating points, so their times are longer than on a quiet machine.
+
