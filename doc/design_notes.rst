@@ -285,5 +285,5 @@ Crossing runs with the extracted core
 
 ``make crossings`` with all four drawn leaves extracted and the 1e10 Ω shunt measured the opamp1 bench at ss, -40 C and 1.32 V, which had stopped before. Two runs gave no figure. The modulator at ff, 85 C and 1.08 V with a 0.6 V common mode stopped with a timestep too small at ``refp`` after 2.82 µs, with the bench's trtol of 14 and its 5 ns step cap, while the 0.5 and 0.7 V runs finished with -0.099 and -0.157% FS. This is the failure that the entry on the truncation limit describes for looser settings, so trtol 14 does not remove it on the extracted core. The noise bench at ss with bcs passives, -40 C and 1.08 V failed gmin and source stepping and was stopped after 30 minutes in a transient operating point. Neither cause is mended yet, and both runs are listed in ``signoff/pending``. Note that these runs shared the machine with runs of the second opamp1 repair that hung in transient operating points, so their times are longer than on a quiet machine.
 
-In the clean-clone CI run on the extracted core, three of the 15 modulator runs stopped in the same way within 2 µs (fast with a 0.5 V common mode, tt with 0.7 V, and mismatch sample 6 at tt), and the runs that finished took 890 to 1020 s of analysis time each with eight at once. The mean rows are listed in ``signoff/pending`` until the bench converges after the DAC edges on the extracted core.
+In the clean-clone CI run on the extracted core, three of the 15 modulator runs stopped in the same way within 2 µs (fast with a 0.5 V common mode, tt with 0.7 V, and mismatch sample 6 at tt), and the runs that finished took 890 to 1020 s of analysis time each with eight at once. The mean rows are listed in ``signoff/pending`` until the bench converges after the DAC edges on the extracted core. The same CI run's noise bench at slow failed its operating point (gmin and source stepping, then a transient operating point that stopped with a timestep too small), so ``input_noise`` is listed in ``signoff/pending`` as well. The run ended SIGNOFF FAIL for ``signoff/mudlin.toml`` after 1963 s of its spec check, with ``signoff/core.toml`` and ``signoff/comparator.toml`` in SIGNOFF PASS.
 
