@@ -60,3 +60,8 @@ LSV2N sv2n s2n 1e12
 * Start the operating point near the common modes
 * With the extracted core, the operating point at slow and code 31 failed both gmin and source stepping.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={0.8*vcm+0.1} v(sumn)={0.8*vcm+0.1} v(x2p)={vdd/2} v(x2n)={vdd/2}
+
+* Allow 1000 Newton iterations for the operating point
+* With the extracted network1, the noise bench's operating point failed gmin and source stepping at slow
+* and at ss with bcs passives, -40 C and 1.08 V under the default limit of 100.
+.option itl1=1000
