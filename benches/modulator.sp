@@ -51,6 +51,12 @@ CBIT bit 0 1p
 * millivolts. trtol 28 stopped the slow run at a 0.5 V common mode with a timestep too small at refp.
 .option trtol=14
 
+* Check device currents to 0.1 nA
+* With the core extracted, Newton failed at the first step after some rising clock edges at every step
+* length down to 6e-21 s, so the runs stopped with a timestep too small at refp. 0.1 nA is 1e-4 of the
+* integrators' input current, the configuration's reltol.
+.option abstol=1e-10
+
 .control
 set wr_singlescale
 

@@ -283,7 +283,28 @@ The integrator1 placement found opamp1's right INP column by mirroring its left 
 Crossing runs with the extracted core
 -------------------------------------
 
-``make crossings`` with all four drawn leaves extracted and the 1e10 Ω shunt measured the opamp1 bench at ss, -40 C and 1.32 V, which had stopped before. Two runs gave no figure. The modulator at ff, 85 C and 1.08 V with a 0.6 V common mode stopped with a timestep too small at ``refp`` after 2.82 µs, with the bench's trtol of 14 and its 5 ns step cap, while the 0.5 and 0.7 V runs finished with -0.099 and -0.157% FS. This is the failure that the entry on the truncation limit describes for looser settings, so trtol 14 does not remove it on the extracted core. The noise bench at ss with bcs passives, -40 C and 1.08 V failed gmin and source stepping and was stopped after 30 minutes in a transient operating point. Neither cause is mended yet, and both runs are listed in ``signoff/pending``. Note that these runs shared the machine with runs of the second opamp1 repair that hung in transient operating points, so their times are longer than on a quiet machine.
+``make crossings`` with all four drawn leaves extracted and the 1e10 Ω shunt measured the opamp1 bench at ss, -40 C and 1.32 V, which had stopped before. Two runs gave no figure. The modulator at ff, 85 C and 1.08 V with a 0.6 V common mode stopped with a timestep too small at ``refp`` after 2.82 µs, with the bench's trtol of 14 and its 5 ns step cap, while the 0.5 and 0.7 V runs finished with -0.099 and -0.157% FS. This is the failure that the entry on the truncation limit describes for looser settings, so trtol 14 does not remove it on the extracted core. The noise bench at ss with bcs passives, -40 C and 1.08 V failed gmin and source stepping and was stopped after 30 minutes in a transient operating point. Both were mended later, as the entries on Newton after the rising clock edge and on the noise operating point at slow describe. Note that these runs shared the machine with runs of the second opamp1 repair that hung in transient operating points, so their times are longer than on a quiet machine.
 
-In the clean-clone CI run on the extracted core, three of the 15 modulator runs stopped in the same way within 2 µs (fast with a 0.5 V common mode, tt with 0.7 V, and mismatch sample 6 at tt), and the runs that finished took 890 to 1020 s of analysis time each with eight at once. The mean rows are listed in ``signoff/pending`` until the bench converges after the DAC edges on the extracted core. The same CI run's noise bench at slow failed its operating point (gmin and source stepping, then a transient operating point that stopped with a timestep too small), so ``input_noise`` is listed in ``signoff/pending`` as well. The run ended SIGNOFF FAIL for ``signoff/mudlin.toml`` after 1963 s of its spec check, with ``signoff/core.toml`` and ``signoff/comparator.toml`` in SIGNOFF PASS.
+In the clean-clone CI run on the extracted core, three of the 15 modulator runs stopped in the same way within 2 µs (fast with a 0.5 V common mode, tt with 0.7 V, and mismatch sample 6 at tt), and the runs that finished took 890 to 1020 s of analysis time each with eight at once. The mean rows were then listed in ``signoff/pending``. The same CI run's noise bench at slow failed its operating point (gmin and source stepping, then a transient operating point that stopped with a timestep too small), so ``input_noise`` was listed there as well. The run ended SIGNOFF FAIL for ``signoff/mudlin.toml`` after 1963 s of its spec check, with ``signoff/core.toml`` and ``signoff/comparator.toml`` in SIGNOFF PASS.
 
+
+Newton after the rising clock edge
+----------------------------------
+
+The modulator runs that stopped on the extracted core all stopped at a rising clock edge: tt with a 0.7 V common mode at 2.135 µs, mismatch sample 6 at 3.26 µs, both on the edge's first breakpoint, and fast with 0.5 V at 2.26019 µs, 0.19 ns into the edge. Each time Newton failed at every step length from the normal one down to 6.25e-21 s, which points at the convergence check, not at the circuit's dynamics. Direct reruns of the CI decks, cut short after the stop, gave the following.
+
+==========================  =============  ============  ============
+option added to the bench   tt, vcm 0.7 V  fast, 0.5 V   sample 6
+==========================  =============  ============  ============
+none                        stops          stops         stops
+itl4 = 40                   stops
+gmin = 1e-10                finishes       finishes      stops
+abstol = 1e-10              finishes       finishes      finishes
+==========================  =============  ============  ============
+
+The bench now checks device currents to 0.1 nA (``abstol`` 1e-10 against the default 1 pA), which is 1e-4 of the 6 µA that the input resistors carry at +0.25 FS, the configuration's reltol. Over the full 20 µs at tt it gave the same bitstream and mean as the CI run without it (-0.0522% FS), 0.98340 mW against 0.98340 mW, and peak swings of 195.62 and 89.16 mV against 195.61 and 89.12 mV (direct rerun of the CI deck, 49 042 points, 513 s with eight runs on the machine). With it, the ff, 85 C, 1.08 V crossing at a 0.6 V common mode, which stopped at 2.82 µs before, finished with -0.1066% FS and 1.151 mW (``signoff sim`` of the crossing configuration with ``--at vcm=0.6``).
+
+Noise operating point at slow
+-----------------------------
+
+With the extracted network1, the noise bench's operating point failed gmin and source stepping at slow and at ss with bcs passives, -40 C and 1.08 V (0.7 V common mode), and ngspice's transient operating point then stopped on NaN node voltages. Copies of the slow deck with opamp1's schematic and the extracted network1 failed, and with network1's schematic and the extracted opamp1 converged, so network1's 86 capacitor-only nets are the cause. Removing their capacitors, a 1 GΩ shunt instead of 10 GΩ, or 1000 Newton iterations instead of 100 (``itl1``) each let the operating point converge, and gmin = 1e-10 or more gmin and source steps did not. The integrator fixture now allows 1000 iterations, which changes no circuit: the noise is 8.741 µVrms at slow and 8.160 µVrms at the ss, bcs, -40 C, 1.08 V crossing (``signoff sim`` of the noise bench, the crossing through its configuration under build/crossings).
