@@ -308,3 +308,8 @@ Noise operating point at slow
 -----------------------------
 
 With the extracted network1, the noise bench's operating point failed gmin and source stepping at slow and at ss with bcs passives, -40 C and 1.08 V (0.7 V common mode), and ngspice's transient operating point then stopped on NaN node voltages. Copies of the slow deck with opamp1's schematic and the extracted network1 failed, and with network1's schematic and the extracted opamp1 converged, so network1's 86 capacitor-only nets are the cause. Removing their capacitors, a 1 GΩ shunt instead of 10 GΩ, or 1000 Newton iterations instead of 100 (``itl1``) each let the operating point converge, and gmin = 1e-10 or more gmin and source steps did not. The integrator fixture now allows 1000 iterations, which changes no circuit: the noise is 8.741 µVrms at slow and 8.160 µVrms at the ss, bcs, -40 C, 1.08 V crossing (``signoff sim`` of the noise bench, the crossing through its configuration under build/crossings).
+
+Charge tolerance with the current check loosened
+------------------------------------------------
+
+Since the stops at ``refp`` that the entry on the truncation limit ascribes to looser settings were lifted by the current check, chgtol 1e-13 was tried again with it. At tt it halved the points (24 290 against 49 042 for 20 µs) and took 0.56 of the iterations, with a mean of -0.0490% FS against -0.0522%. The first decision at 10 ns sees a zero input, so the two bitstreams split there, and the peak swings (188.7 and 85.3 mV) are not comparable. A least-squares fit of each integrator's change over a clock period to the two DAC bits of the period and both states gave the same coefficients within 0.1% for the DAC and cross terms, with 24 µV of residual against 15 µV. But the slow run at a 0.5 V common mode stopped at 1.449 µs, 2 ns after a rising edge while the comparator was regenerating, and with abstol 1e-9 as well five of the 15 CI decks stopped (slow at 0.5 and 0.7 V, fast at 0.7 V, tt and mismatch sample 3). With the comparator's schematic in place of its extraction, the slow deck ran past the stop, and KLU stopped it earlier (0.76 µs). The charge tolerance stays at its default, trtol at 14, and the whole-modulator transient stays over its 5-minute budget (``modulator_time`` in ``signoff/pending``). trtol 28 with the new current check took 0.84 of the iterations at tt, not enough alone to meet it.
