@@ -1,33 +1,38 @@
 * opamp1: two-stage Miller OTA, NMOS input, RC compensation, continuous-time CMFB on split PMOS loads
 .subckt opamp1 VDD VSS INP INN OUTP OUTN IBIAS CMS CMG
 
-* Bias mirror
+* Bias mirror and load reference
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA at 2 uA per square, reference for every NMOS source
-XMBP PB IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA into the PMOS load reference
-XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA diode, the fixed loads copy it about 3 times
+XMBP RT IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger, its drain held at the tail voltage so the loads follow the tail current
+XMRC PB GR RT VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode at 10 uA, narrow for a VGS that takes back the follower VSG, so RT sits within 50 mV of TAIL
+XMRF VSS TAIL GR VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS follower of TAIL at 2.5 uA, its gate draws nothing from the tail
+XMBF PF IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA for the follower bias, kept apart from PB
+XMPD PF PF VDD VDD sg13_lv_pmos w=32u l=6u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 10 uA diode, as XMPB
+XMPF GR PF VDD VDD sg13_lv_pmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2.5 uA into the follower, 1/4 of XMPD
+XMPB PB PB VDD VDD sg13_lv_pmos w=32u l=6u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 10 uA diode, the fixed loads copy it 3 times
 
 * Input pair and tail
 XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; 80 uA, 8x the bias diode, keeps 70 mV above Vdsat at ss -40 C with VCM 0.5 V
-XM1 XP INP TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; 461 um^2 per side for flicker noise and offset, 0.5 uA per square
-XM2 XN INN TAIL VSS sg13_lv_nmos w=192u l=2.4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; matches M1
+XM1 XP INP TAIL VSS sg13_lv_nmos w=192u l=4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; 768 um^2 per side for flicker noise and offset, 4 um long for a higher VGS and lower gds
+XM2 XN INN TAIL VSS sg13_lv_nmos w=192u l=4u ng=16 as=40.08p ad=36.48p ps=222.68u pd=198.08u ; matches M1
 
 * First-stage loads, fixed part and CMFB part
-XM3 XP PB VDD VDD sg13_lv_pmos w=28u l=5u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; 30 uA, long and at high overdrive for low gm and flicker
-XM4 XN PB VDD VDD sg13_lv_pmos w=28u l=5u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u ; matches M3
+XM3 XP PB VDD VDD sg13_lv_pmos w=96u l=6u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u ; 30 uA, 576 um^2 for flicker, overdrive low enough to stay saturated at VSD = VSG of M7
+XM4 XN PB VDD VDD sg13_lv_pmos w=96u l=6u ng=6 as=23.04p ad=18.24p ps=130.88u pd=98.28u ; matches M3
 XM5 XP CMC VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 10 uA CMFB share, 16 um^2 keeps the CMFB pole near 30 MHz
 XM6 XN CMC VDD VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches M5
-XM11 XP XN VDD VDD sg13_lv_pmos w=4.5u l=3u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; about 1/100 of M7, cancels half the first-stage output conductance for 6 dB of gain
-XM12 XN XP VDD VDD sg13_lv_pmos w=4.5u l=3u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; matches M11
+XM11 XP XN VDD VDD sg13_lv_pmos w=3.5u l=3u as=1.19p ad=1.19p ps=7.68u pd=7.68u ; about 1/270 of M7, cancels up to 80% of the first-stage output conductance at ss, -40 C, 1.32 V
+XM12 XN XP VDD VDD sg13_lv_pmos w=3.5u l=3u as=1.19p ad=1.19p ps=7.68u pd=7.68u ; matches M11
 
 * Second stage
-XM7 OUTP XP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; about 200 uA, its gm sets the output pole against 2.5 pF of idle trim units
-XM8 OUTN XN VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; matches M7
-XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; about 200 uA, 4 um long for output resistance
-XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=220u l=4u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; matches M9
+XM7 OUTP XP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u ; about 140 uA, wide for a low VSG that leaves M1 its drain headroom at 1.08 V
+XM8 OUTN XN VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u ; matches M7
+XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u ; about 140 uA, 4 um long for output resistance
+XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u ; matches M9
 
 * Miller compensation with nulling resistors
-XRZP XP ZP VSS rppd w=2u l=11.2u b=0 ; 1.5 kohm, about 3/gm of M7, a left-half-plane zero near 65 MHz for phase lead at crossover
-XRZN XN ZN VSS rppd w=2u l=11.2u b=0 ; matches XRZP
+XRZP XP ZP VSS rppd w=2u l=18u b=0 ; 2.4 kohm, about 5/gm of M7, a left-half-plane zero near 35 MHz for phase lead at crossover
+XRZN XN ZN VSS rppd w=2u l=18u b=0 ; matches XRZP
 XCCP ZP OUTP cap_cmim w=40.77u l=40.77u ; 2.5 pF sets 50 MHz GBW with gm of M1
 XCCN ZN OUTN cap_cmim w=40.77u l=40.77u ; matches XCCP
 
@@ -44,8 +49,8 @@ XRSN3 SN2 SN3 VSS rppd w=0.5u l=98.4u b=0
 XRSN4 SN3 SN4 VSS rppd w=0.5u l=98.4u b=0
 XRSN5 SN4 SN5 VSS rppd w=0.5u l=98.4u b=0
 XRSN6 SN5 CMS VSS rppd w=0.5u l=98.4u b=0
-XCSP OUTP CMS cap_cmim w=19.8u l=19.8u ; 600 fF across the sense resistor, a lead in the common-mode loop against the CMFB gate lag
-XCSN OUTN CMS cap_cmim w=19.8u l=19.8u ; matches XCSP
+XCSP OUTP CMS cap_cmim w=25.8u l=25.8u ; 1 pF across the sense resistor, a lead in the common-mode loop against the CMFB gate lag
+XCSN OUTN CMS cap_cmim w=25.8u l=25.8u ; matches XCSP
 
 * Common-mode reference at VDD/2
 XRR1 VDD RA1 VSS rppd w=0.5u l=98.37u b=0 ; 150 kohm a side as three straight units, 4 uA divider
