@@ -1177,19 +1177,21 @@ OPAMP1_NMOS_ROWS = [
     (("XMB", ("VSS", "IBIAS", "IBIAS")), ("XMCT", ("VSS", "IBIAS", "CT")), (10.0, 2.0, 1), (10.0, 2.0, 2)),
     (("XMTa", ("VSS", "IBIAS", "TAIL")), ("XMTb", ("VSS", "IBIAS", "TAIL")), (10.0, 2.0, 4), (10.0, 2.0, 4)),
     "pair",
-    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (22.0, 4.0, 10), (22.0, 4.0, 10)),
+    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (20.0, 4.0, 8), (20.0, 4.0, 8)),
     (("XMC1", ("CT", "CMG", "CMC")), ("XMC2", ("CT", "REF", "CD")), (10.0, 1.0, 1), (10.0, 1.0, 1)),
-    (("XMBP", ("VSS", "IBIAS", "PB")), None, (10.0, 2.0, 1), None),
+    (("XMRC", ("RT", "GR", "PB")), ("XMBF", ("VSS", "IBIAS", "PF")), (2.0, 2.0, 1), (10.0, 2.0, 1)),
+    (("XMBP", ("VSS", "IBIAS", "RT")), None, (10.0, 2.0, 1), None),
 ]
 OPAMP1_PAIR = ((("XM1a", ("TAIL", "INP", "XP")), ("XM2a", ("TAIL", "INN", "XN"))),
-               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (12.0, 2.4, 8))
+               (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (12.0, 4.0, 8))
 OPAMP1_PMOS_ROWS = [
-    (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (14.0, 5.0, 2), (14.0, 5.0, 2)),
+    (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (16.0, 6.0, 6), (16.0, 6.0, 6)),
     (("XM5", ("VDD", "CMC", "XP")), ("XM6", ("VDD", "CMC", "XN")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
-    (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (4.5, 3.0, 1), (4.5, 3.0, 1)),
-    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (10.0, 0.5, 8), (10.0, 0.5, 8)),
+    (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (3.5, 3.0, 1), (3.5, 3.0, 1)),
+    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (10.0, 0.5, 16), (10.0, 0.5, 16)),
     (("XMC3", ("VDD", "CMC", "CMC")), ("XMC4", ("VDD", "CD", "CD")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
-    (("XMPB", ("VDD", "PB", "PB")), None, (10.0, 5.0, 1), None),
+    (("XMPB", ("VDD", "PB", "PB")), ("XMPD", ("VDD", "PF", "PF")), (16.0, 6.0, 2), (16.0, 6.0, 2)),
+    (("XMRF", ("GR", "TAIL", "VSS")), ("XMPF", ("VDD", "PF", "GR")), (4.0, 1.0, 1), (8.0, 6.0, 1)),
 ]
 OPAMP1_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS", "CMS", "CMG"]
 
@@ -1243,13 +1245,13 @@ def opamp1(cell):
     stick.capacitor(-half + 3.5, y, 40.77, "ZP", "OUTP", -1)
     stick.capacitor(half - 3.5 - 40.77, y, 40.77, "ZN", "OUTN", 1)
     y += 44.0
-    stick.capacitor(-half + 3.5, y, 19.8, "OUTP", "CMS", -1)
-    stick.capacitor(half - 3.5 - 19.8, y, 19.8, "OUTN", "CMS", 1)
-    y += 23.0
+    stick.capacitor(-half + 3.5, y, 25.8, "OUTP", "CMS", -1)
+    stick.capacitor(half - 3.5 - 25.8, y, 25.8, "OUTN", "CMS", 1)
+    y += 29.0
 
     # Draw the resistors: nulling pair, sense chains and the reference divider
-    y = stick.resistor_chain(y, 11.2, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
-    y = stick.resistor_chain(y + 1.0, 11.2, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
+    y = stick.resistor_chain(y, 18.0, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
+    y = stick.resistor_chain(y + 1.0, 18.0, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTP", "SP1", "SP2", "SP3", "SP4", "SP5", "CMS"],
                              {"OUTP": -1, "CMS": -1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTN", "SN1", "SN2", "SN3", "SN4", "SN5", "CMS"],
