@@ -1179,8 +1179,7 @@ OPAMP1_NMOS_ROWS = [
     "pair",
     (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (20.0, 4.0, 8), (20.0, 4.0, 8)),
     (("XMC1", ("CT", "CMG", "CMC")), ("XMC2", ("CT", "REF", "CD")), (10.0, 1.0, 1), (10.0, 1.0, 1)),
-    (("XMRC", ("RT", "GR", "PB")), ("XMBF", ("VSS", "IBIAS", "PF")), (2.0, 2.0, 1), (10.0, 2.0, 1)),
-    (("XMBP", ("VSS", "IBIAS", "RT")), None, (10.0, 2.0, 1), None),
+    (("XMBP", ("VSS", "IBIAS", "RT")), ("XMRC", ("RT", "GR", "PB")), (10.0, 2.0, 1), (2.0, 2.0, 1)),
 ]
 OPAMP1_PAIR = ((("XM1a", ("TAIL", "INP", "XP")), ("XM2a", ("TAIL", "INN", "XN"))),
                (("XM2b", ("TAIL", "INN", "XN")), ("XM1b", ("TAIL", "INP", "XP"))), (12.0, 4.0, 8))
@@ -1190,8 +1189,8 @@ OPAMP1_PMOS_ROWS = [
     (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (3.5, 3.0, 1), (3.5, 3.0, 1)),
     (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (10.0, 0.5, 16), (10.0, 0.5, 16)),
     (("XMC3", ("VDD", "CMC", "CMC")), ("XMC4", ("VDD", "CD", "CD")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
-    (("XMPB", ("VDD", "PB", "PB")), ("XMPD", ("VDD", "PF", "PF")), (16.0, 6.0, 2), (16.0, 6.0, 2)),
-    (("XMRF", ("GR", "TAIL", "VSS")), ("XMPF", ("VDD", "PF", "GR")), (4.0, 1.0, 1), (8.0, 6.0, 1)),
+    (("XMPB", ("VDD", "PB", "PB")), None, (16.0, 6.0, 2), None),
+    (("XMRF", ("GR", "TAIL", "VSS")), ("XMPF", ("VDD", "PB", "GR")), (4.0, 1.0, 1), (8.0, 6.0, 1)),
 ]
 OPAMP1_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBIAS", "CMS", "CMG"]
 

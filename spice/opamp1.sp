@@ -6,9 +6,7 @@ XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.
 XMBP RT IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one tail finger, its drain held at the tail voltage so the loads follow the tail current
 XMRC PB GR RT VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode at 10 uA, narrow for a VGS that takes back the follower VSG, so RT sits within 50 mV of TAIL
 XMRF VSS TAIL GR VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS follower of TAIL at 2.5 uA, its gate draws nothing from the tail
-XMBF PF IBIAS VSS VSS sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 10 uA for the follower bias, kept apart from PB
-XMPD PF PF VDD VDD sg13_lv_pmos w=32u l=6u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 10 uA diode, as XMPB
-XMPF GR PF VDD VDD sg13_lv_pmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2.5 uA into the follower, 1/4 of XMPD
+XMPF GR PB VDD VDD sg13_lv_pmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 2.5 uA into the follower, 1/4 of XMPB
 XMPB PB PB VDD VDD sg13_lv_pmos w=32u l=6u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 10 uA diode, the fixed loads copy it 3 times
 
 * Input pair and tail
