@@ -248,6 +248,21 @@ With it the opamp1 bench fell into a transient operating point at trim code 31 a
 
 Before that, M11 and M12 at 4.5 µm by 3 µm with the wider M7 cancelled 101% of the first-stage output conductance at ss, -40 C and 1.32 V, so the first stage was bistable on its own (104.7 dB of gain there and transient operating points). The ratio is largest cold and at 1.32 V, where the input pair has the most drain voltage, so it must be checked there after any change to M7, M11 or the input pair.
 
+Third repair of the gain and the output common mode
+---------------------------------------------------
+
+The third repair keeps the sizes of the second (M7 and M8 160 µm by 0.5 µm at about 140 µA, the input pair 192 µm by 4 µm, the fixed loads 96 µm by 6 µm, M11 and M12 3.5 µm by 3 µm, 2.4 kΩ nulling resistors, 1 pF sense capacitors). XMBP, one tail finger, now feeds the PB diode through a cascode XMRC (2 µm by 2 µm) whose gate is driven by a PMOS source follower XMRF from TAIL, biased with 2.5 µA by XMPF from PB. RT then sits 5 to 45 mV above TAIL at tt and follows it with a slope of about 0.7, and no gate of the reference sits on the inputs. The CMFB pair must absorb the mismatch ΔI between the tail half and the fixed loads, which costs 2ΔI/gm at its input. The runs give about 9 mV per µA, and a tail finger's output conductance of about 5 µS over the 0.5 V between PB and TAIL gave the 7 µA and the 81 mV of the untracked version.
+
+Schematic results (opamp1 bench, ``signoff sim`` with a throw-away configuration of the schematics, both supply variants) are 62.0 dB of gain at ff, 85 C and 1.08 V, at least 65 MHz of GBW, at least 59.7 degrees of margin, at least 66 degrees of CMFB margin, and output common-mode errors of -25.3 mV (slow with 1.32 V, 0.5 V input) to +26.2 mV (fast with 1.08 V, 0.7 V input). The common-mode error is therefore still outside ±20 mV. About 15 mV of it is the input common mode, because the follower tracks TAIL with a slope below one, and about 15 mV is the supply, through the body effect of XMRF. The crossings, noise, PSRR and the extracted op-amp were not run on this version.
+
+Failures met on the way, each at trim code 31 with a 0.7 V input common mode:
+
+* An NMOS diode from a follower node into TAIL held RT within 8 mV of TAIL, but the operating point fell into a transient one at tt with 1.32 V, with and without its own PMOS bias branch. The diode's current also came out of the input pair and had to be given back by a smaller M5.
+* XMPF with its gate on CMC loaded the CMFB gate, so the CMFB margin fell by 10 degrees to 53 degrees at fast.
+* A 200 kΩ resistor feeding the follower converged, but its current moved with VDD and the error spread to 46 mV.
+* XMRF in its own n-well on GR removed the supply term, but the operating point failed at fast with 1.32 V.
+* The PMOS follower fed from a separate bias branch (XMBF, XMPD) failed at slow with 1.32 V. With XMPF on PB instead, every point of the opamp1 bench at tt, slow and fast converges with gmin stepping alone.
+
 Common-mode margin and the tail current
 ---------------------------------------
 
