@@ -7,18 +7,14 @@
 .include ../spice/integrator2.sp
 .include ../spice/mudlin.sp
 
-* Supplies and reference
-* The decoupling capacitors carry 1 ohm of ESR. Without it the stiff 0.2 ns pole at the
-* reference stopped some runs with a timestep too small.
+* Supplies and clean reference through 2 ohm
+* The reference has no decoupling capacitor. With 100 pF and 1 ohm of ESR on it, extracted-core runs
+* stopped with a timestep too small at refp after a rising clock edge.
 VDD vdd 0 {vdd}
 VREFP refp_source 0 {vrefp}
 RREFP refp_source refp 2
-CREFP refp refp_esr 100p
-RREFPESR refp_esr 0 1
 VREFN refn_source 0 {vrefn}
 RREFN refn_source refn 2
-CREFN refn refn_esr 100p
-RREFNESR refn_esr 0 1
 
 * Input at +0.25 FS, 62.5 mV differential
 VINP inp_source 0 {vcm + 0.03125}
