@@ -328,3 +328,8 @@ Charge tolerance with the current check loosened
 ------------------------------------------------
 
 Since the stops at ``refp`` that the entry on the truncation limit ascribes to looser settings were lifted by the current check, chgtol 1e-13 was tried again with it. At tt it halved the points (24 290 against 49 042 for 20 µs) and took 0.56 of the iterations, with a mean of -0.0490% FS against -0.0522%. The first decision at 10 ns sees a zero input, so the two bitstreams split there, and the peak swings (188.7 and 85.3 mV) are not comparable. A least-squares fit of each integrator's change over a clock period to the two DAC bits of the period and both states gave the same coefficients within 0.1% for the DAC and cross terms, with 24 µV of residual against 15 µV. But the slow run at a 0.5 V common mode stopped at 1.449 µs, 2 ns after a rising edge while the comparator was regenerating, and with abstol 1e-9 as well five of the 15 CI decks stopped (slow at 0.5 and 0.7 V, fast at 0.7 V, tt and mismatch sample 3). With the comparator's schematic in place of its extraction, the slow deck ran past the stop, and KLU stopped it earlier (0.76 µs). The charge tolerance stays at its default, trtol at 14, and the whole-modulator transient stays over its 5-minute budget (``modulator_time`` in ``signoff/pending``). trtol 28 with the new current check took 0.84 of the iterations at tt, not enough alone to meet it.
+
+Reference without decoupling
+----------------------------
+
+The current check of 0.1 nA was not enough on its own. Direct reruns of all 15 CI decks with it stopped two more at rising clock edges (slow with a 0.7 V common mode at 8.70 µs, mismatch sample 8 at 4.1975 µs). On the sample 8 deck, the comparator's schematic in place of its extraction let the run pass the stop, and so did the reference's 100 pF decoupling made 1 pF, while the trapezoidal method stopped at the same time. The specification gives the modulator a clean reference from the bench, so the bench now drives VREFP and VREFN through 2 Ω with no capacitor. With that and the current check, the five decks that had stopped (tt with 0.7 V, fast with 0.5 V, mismatch samples 6 and 8, slow with 0.7 V) all ran past their stops (direct reruns cut short after the stop). With chgtol 1e-13 added, four of five decks still stopped, so the charge tolerance stays at its default.
