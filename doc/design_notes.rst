@@ -333,3 +333,22 @@ Reference without decoupling
 ----------------------------
 
 The current check of 0.1 nA was not enough on its own. Direct reruns of all 15 CI decks with it stopped two more at rising clock edges (slow with a 0.7 V common mode at 8.70 µs, mismatch sample 8 at 4.1975 µs). On the sample 8 deck, the comparator's schematic in place of its extraction let the run pass the stop, and so did the reference's 100 pF decoupling made 1 pF, while the trapezoidal method stopped at the same time. The specification gives the modulator a clean reference from the bench, so the bench now drives VREFP and VREFN through 2 Ω with no capacitor. With that and the current check, the five decks that had stopped (tt with 0.7 V, fast with 0.5 V, mismatch samples 6 and 8, slow with 0.7 V) all ran past their stops (direct reruns cut short after the stop). With chgtol 1e-13 added, four of five decks still stopped, so the charge tolerance stays at its default.
+
+Third repair on the extracted core
+----------------------------------
+
+With the third repair drawn and extracted, ``signoff sim signoff/mudlin.toml opamp1 --samples 0`` gave the figures below, each the worst of codes 0 and 31 and input common modes 0.5 and 0.7 V. Every operating point converged without a transient fallback. The noise bench gave 9.56 µVrms at tt and 10.32 µVrms at fast, and ``opamp1_psrr`` 92.1 dB at tt.
+
+==================  =======  =======  ==========  ================  =================
+corner, supply      gain dB  GBW MHz  margin deg  CMFB margin deg   output CM mV
+==================  =======  =======  ==========  ================  =================
+tt, 1.2 V           66.7     68.2     62.5        65.6              -12.4
+tt, 1.08 V          64.3     66.3     63.0        65.6              10.2
+tt, 1.32 V          69.1     69.8     61.8        65.6              -17.9
+slow, 1.08 V        68.0     60.7     72.9        68.4              -14.9
+slow, 1.32 V        74.3     65.1     62.5        68.1              -25.3
+fast, 1.2 V         66.1     80.8     57.3        63.2              9.1
+fast, 1.08 V        62.0     77.5     58.2        63.3              26.2
+==================  =======  =======  ==========  ================  =================
+
+The fast figures at 1.2 and 1.32 V are the same run, because the fast corner's supply is 1.32 V.

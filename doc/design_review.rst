@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - C1
      - opamp1 gain falls to 55.8 dB at ff, 85 C and 1.08 V with a 0.7 V input common mode, because the input pair keeps only 0.15 V of drain headroom under a 0.66 V virtual ground.
      - serious
-     - Not repaired. The cause is recorded in the design notes, with two repair attempts. The first (lower second-stage current, 120 µm by 4 µm input pair, wider loads) gave 64.6 dB there but broke the common-mode margin and the operating point. The second (M7 twice as wide at 140 µA, 192 µm by 4 µm input pair, loads referenced to a replica of the tail) gave 62.1 dB on the schematic and was drawn, but its replica pair made the operating point fail at code 31, so it is not in the netlist. The case is kept as a row.
-     - Rows ``opamp1_gain_supply`` and the other three ``*_supply`` rows of ``signoff/mudlin.toml`` (1.08 and 1.32 V at every corner), listed in ``signoff/pending`` with 55.9 dB extracted at fast with 1.08 V.
+     - Repaired at the third attempt. M7 and M8 are twice as wide at about 140 µA, which lowers their source-gate voltage and gives the input pair its drain headroom, and the input pair is 192 µm by 4 µm. The fixed loads take their reference from a tail finger held near the tail voltage by a cascode driven from a PMOS follower of the tail, so no device of the reference sits on the inputs. Extracted, the gain is 62.0 dB at fast with 1.08 V, 64.3 dB at tt and 68.0 dB at slow with 1.08 V. The two earlier attempts, and why they were dropped, are in the design notes.
+     - Rows ``opamp1_gain_supply`` and the other three ``*_supply`` rows of ``signoff/mudlin.toml`` (1.08 and 1.32 V at every corner), run on the extracted core with ``signoff sim signoff/mudlin.toml opamp1 --samples 0`` at tt, slow and fast.
    * - C2
      - Margins too thin to survive extraction: CMFB phase margin 55.1 degrees and phase margin 57.3 degrees at fast, GBW 41.0 MHz at slow.
      - serious
@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - C7
      - opamp1's output common mode sat 20 to 36 mV below VDD/2 (up to 89 mV at slow with 1.32 V, extracted).
      - minor
-     - Not repaired. The diode-loaded CMFB pair must absorb the current mismatch between the tail and the fixed loads. A slow second CMFB path removed the error but broke the operating point, and so did fixed loads referenced to a replica of the tail (errors of -13 to +7 mV), so neither is in the netlist.
+     - Partly repaired. The diode-loaded CMFB pair must absorb the current mismatch between the tail half and the fixed loads. With the loads referenced to a tail finger that follows the tail (case C1), the extracted error is -25.3 to +26.2 mV, against up to -89 mV before. The follower tracks the tail with a slope of about 0.7 and moves with the supply through its body effect, so the ±20 mV design target is still missed after three recorded attempts.
      - The opamp1 bench prints ``out_cm_error_mv``. ``opamp1_output_cm`` in ``signoff/pending``.
    * - L5
      - The Miller-cap fault patched the schematic alone, which the extracted rows no longer see.
