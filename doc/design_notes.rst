@@ -347,8 +347,8 @@ tt, 1.08 V          64.3     66.3     63.0        65.6              10.2
 tt, 1.32 V          69.1     69.8     61.8        65.6              -17.9
 slow, 1.08 V        68.0     60.7     72.9        68.4              -14.9
 slow, 1.32 V        74.3     65.1     62.5        68.1              -25.3
-fast, 1.2 V         66.1     80.8     57.3        63.2              9.1
+fast, 1.32 V        66.1     80.8     57.3        63.2              9.1
 fast, 1.08 V        62.0     77.5     58.2        63.3              26.2
 ==================  =======  =======  ==========  ================  =================
 
-The fast figures at 1.2 and 1.32 V are the same run, because the fast corner's supply is 1.32 V.
+The slow corner's own supply is 1.08 V and the fast corner's 1.32 V, so those rows are also the corners' nominal runs.
