@@ -15,22 +15,22 @@ The core (opamp1, network1 and a trim bank on each side) and the comparator are 
 
 | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| core loop phase margin, drawn core alone, fixed next-stage load (deg) | 55 | 59.4 | | 57.2 | extracted, `signoff sim signoff/core.toml core`, before the 1.5 kΩ nulling resistors |
-| opamp1 gain (dB) | 60 | 66.2 | 75.5 | 63.7 | extracted, hand runs of `signoff sim signoff/mudlin.toml opamp1 --samples 0` (slow with the shunt, tt and fast before it) |
-| opamp1 GBW (MHz) | 40 | 52.6 | 44.5 | 63.3 | extracted, the same runs |
-| opamp1 phase margin (deg) | 55 | 66.6 | 72.7 | 62.2 | extracted, the same runs |
-| opamp1 CMFB phase margin (deg) | 55 | 63.4 | 65.7 | 61.5 | extracted, the same runs |
-| opamp1 gain at 1.08 V (dB) | 60 | 62.8 | 75.5 | 55.9 | extracted, the same runs; missed at fast, listed in `signoff/pending` |
-| opamp1 output common mode against VDD/2, worst (mV) | | -36.3 | -88.8 at 1.32 V | 39.1 at 1.08 V | extracted, the same runs; listed in `signoff/pending` |
-| opamp1 differential PSRR (dB) | 46 | 93.9 | | | extracted, hand run of `signoff sim signoff/mudlin.toml opamp1_psrr --corner tt --samples 0` |
-| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.3 | | | extracted core, hand run of the opamp1_psrr bench before the shunt |
-| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.64 | | 10.38 | extracted, hand runs of `signoff sim signoff/mudlin.toml noise --samples 0` |
+| core loop phase margin, drawn core alone, fixed next-stage load (deg) | 55 | 62.5 | 73.0 | 57.2 | extracted, `signoff run signoff/core.toml` on the third opamp1 repair |
+| opamp1 gain (dB) | 60 | 66.7 | 68.0 | 66.1 | extracted, hand runs of `signoff sim signoff/mudlin.toml opamp1 --samples 0` after the third opamp1 repair |
+| opamp1 GBW (MHz) | 40 | 68.2 | 60.7 | 80.8 | extracted, the same runs |
+| opamp1 phase margin (deg) | 55 | 62.5 | 72.9 | 57.3 | extracted, the same runs |
+| opamp1 CMFB phase margin (deg) | 55 | 65.6 | 68.4 | 63.2 | extracted, the same runs |
+| opamp1 gain at 1.08 V (dB) | 60 | 64.3 | 68.0 | 62.0 | extracted, the same runs |
+| opamp1 output common mode against VDD/2, worst (mV) | | -17.9 at 1.32 V | -25.3 at 1.32 V | 26.2 at 1.08 V | extracted, the same runs; outside the ±20 mV design target, listed in `signoff/pending` |
+| opamp1 differential PSRR (dB) | 46 | 92.1 | | | extracted, hand run of `signoff sim signoff/mudlin.toml opamp1_psrr --corner tt --samples 0` |
+| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.3 | | | extracted core of the first opamp1 design, hand run of the opamp1_psrr bench; not rerun on the third repair |
+| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.56 | 8.74 | 10.32 | extracted, hand runs of `signoff sim signoff/mudlin.toml noise --samples 0` (slow on the first opamp1 design) |
 | comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
 | comparator decision in the feedback chain (ns) | 20 at slow | | 3.55 | | extracted comparator, comparator bench |
-| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.052 | -0.015 at 0.5 V | -0.083 at 0.7 V | extracted, hand runs of `signoff sim signoff/mudlin.toml modulator --samples 0 --at vcm=...` |
-| the same at ff, 85 C, 1.08 V, worst of common modes 0.5 and 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
-| power (mW) | 1.6 | 0.983 | | | extracted, the tt modulator run above |
-| whole-modulator analysis time at tt (s) | 300 (plan budget) | 564 | | | extracted, the tt modulator run above; listed in `signoff/pending` |
+| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.045 at 0.5 V | | | extracted, hand run of `signoff sim signoff/mudlin.toml modulator --corner tt --samples 0` after the third opamp1 repair |
+| the same at ff, 85 C, 1.08 V, worst of common modes 0.5 to 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
+| power (mW) | 1.6 | 0.846 at 0.5 V | | | extracted, the tt modulator run above |
+| whole-modulator analysis time at tt (s) | 300 (plan budget) | 728 | | | extracted, the tt modulator run above, with about five runs on the machine; listed in `signoff/pending` |
 | trim bank leakage offset at code 0 (mV) | | | | 0.000 | extracted, `signoff sim signoff/mudlin.toml trim_leakage --corner fast --samples 0` (0.005 worst of 10 mismatch samples, hand run) |
 
 CI judges every locked row of `signoff/mudlin.toml` on these netlists and prints the figures in its log (`build/signoff/mudlin/spec/values.csv`). `doc/crossings.rst` holds every crossing run. The SNDR, trimmed integrator and model agreement rows are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
