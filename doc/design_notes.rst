@@ -302,6 +302,8 @@ Crossing runs with the extracted core
 
 In the clean-clone CI run on the extracted core, three of the 15 modulator runs stopped in the same way within 2 µs (fast with a 0.5 V common mode, tt with 0.7 V, and mismatch sample 6 at tt), and the runs that finished took 890 to 1020 s of analysis time each with eight at once. The mean rows were then listed in ``signoff/pending``. The same CI run's noise bench at slow failed its operating point (gmin and source stepping, then a transient operating point that stopped with a timestep too small), so ``input_noise`` was listed there as well. The run ended SIGNOFF FAIL for ``signoff/mudlin.toml`` after 1963 s of its spec check, with ``signoff/core.toml`` and ``signoff/comparator.toml`` in SIGNOFF PASS.
 
+After the third opamp1 repair, the current check and the reference without decoupling, ``make crossings`` gave a figure in all 29 runs and met every row. The modulator at ff, 85 C and 1.08 V gave -0.098% FS at a 0.6 V common mode and -0.092% FS worst of 0.5 and 0.7 V, each run taking 760 to 790 s of analysis time with five to seven runs on the machine.
+
 
 Newton after the rising clock edge
 ----------------------------------
