@@ -354,3 +354,8 @@ fast, 1.08 V        62.0     77.5     58.2        63.3              26.2
 ==================  =======  =======  ==========  ================  =================
 
 The slow corner's own supply is 1.08 V and the fast corner's 1.32 V, so those rows are also the corners' nominal runs.
+
+Stops after the clock edges remain
+----------------------------------
+
+The clean-clone CI run of 82645db, with the third opamp1 repair, the current check and the reference without decoupling, still stopped five of its 15 modulator runs with a timestep too small at ``refp``: slow with a 0.5 V common mode at 5.95 µs, fast with 0.7 V at 18.1 µs, and mismatch samples 2, 7 and 8 at tt at 12.3, 14.1 and 3.135 µs. The ten that finished gave -0.077 to +0.170% FS and took 950 to 1150 s each with eight runs at once. Each of the settings that lifted one stop earlier (the current check, the reference without decoupling) only moved the trajectory, so a stop came at another edge of another deck. On the sample 8 deck, gmin = 1e-9, the schematic of opamp1 in place of its extraction and the schematic of the comparator each let the run pass 3.135 µs, which points at no single block. Newton fails at the first point after the edge's breakpoint and then at every shorter step, so the run cannot go on. The cause is not found, and ``bitstream_mean`` and ``bitstream_mean_mismatch`` are listed in ``signoff/pending`` again with the runs that stopped.

@@ -27,10 +27,10 @@ The core (opamp1, network1 and a trim bank on each side) and the comparator are 
 | input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.56 | 8.74 | 10.32 | extracted, hand runs of `signoff sim signoff/mudlin.toml noise --samples 0` (slow on the first opamp1 design) |
 | comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
 | comparator decision in the feedback chain (ns) | 20 at slow | | 3.55 | | extracted comparator, comparator bench |
-| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.055 (-0.045 at 0.5 V) | | | extracted, hand run of `signoff sim signoff/mudlin.toml modulator --corner tt --samples 0` after the third opamp1 repair |
+| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.055 (-0.045 at 0.5 V, -0.060 at 0.7 V) | -0.046 at 0.7 V | -0.077 at 0.5 V | extracted, clean-clone CI run of 82645db; slow at 0.5 V and fast at 0.7 V stopped with a timestep too small, listed in `signoff/pending` |
 | the same at ff, 85 C, 1.08 V, worst of common modes 0.5 to 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
 | power (mW) | 1.6 | 0.848 | | | extracted, the tt modulator run above |
-| whole-modulator analysis time at tt (s) | 300 (plan budget) | 787 | | | extracted, the tt modulator run above, with five to seven runs on the machine; listed in `signoff/pending` |
+| whole-modulator analysis time at tt (s) | 300 (plan budget) | 969 | | | extracted, the tt run of the same CI, eight runs at once (787 s in a hand run with five to seven); listed in `signoff/pending` |
 | trim bank leakage offset at code 0 (mV) | | | | 0.000 | extracted, `signoff sim signoff/mudlin.toml trim_leakage --corner fast --samples 0` (0.005 worst of 10 mismatch samples, hand run) |
 
 CI judges every locked row of `signoff/mudlin.toml` on these netlists and prints the figures in its log (`build/signoff/mudlin/spec/values.csv`). `doc/crossings.rst` holds every crossing run. The SNDR, trimmed integrator and model agreement rows are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
