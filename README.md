@@ -22,9 +22,9 @@ The core (opamp1, network1 and a trim bank on each side) and the comparator are 
 | opamp1 CMFB phase margin (deg) | 55 | 65.6 | 68.4 | 63.2 | extracted, the same runs |
 | opamp1 gain at 1.08 V (dB) | 60 | 64.3 | 68.0 | 62.0 | extracted, the same runs |
 | opamp1 output common mode against VDD/2, worst (mV) | | -17.9 at 1.32 V | -25.3 at 1.32 V | 26.2 at 1.08 V | extracted, the same runs; outside the ±20 mV design target, listed in `signoff/pending` |
-| opamp1 differential PSRR (dB) | 46 | 92.1 | | | extracted, hand run of `signoff sim signoff/mudlin.toml opamp1_psrr --corner tt --samples 0` |
-| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.3 | | | extracted core of the first opamp1 design, hand run of the opamp1_psrr bench; not rerun on the third repair |
-| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.56 | 8.74 | 10.32 | extracted, hand runs of `signoff sim signoff/mudlin.toml noise --samples 0` (slow on the first opamp1 design) |
+| opamp1 differential PSRR (dB) | 46 | 92.1 | 91.4 | 92.8 | extracted, clean-clone CI run of a5448fa |
+| opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 75.2 | | | extracted, clean-clone CI run of a5448fa (sample 2) |
+| input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.56 | 8.62 | 10.32 | extracted, clean-clone CI run of a5448fa |
 | comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
 | comparator decision in the feedback chain (ns) | 20 at slow | | 3.55 | | extracted comparator, comparator bench |
 | bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.055 (-0.045 at 0.5 V, -0.060 at 0.7 V) | -0.046 at 0.7 V | -0.077 at 0.5 V | extracted, clean-clone CI run of 82645db; slow at 0.5 V and fast at 0.7 V stopped with a timestep too small, listed in `signoff/pending` |
