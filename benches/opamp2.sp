@@ -145,6 +145,7 @@ if failures > 0
   quit 1
 end
 let gbw_mhz = worst_gbw / 1e6
+echo "gain_db = $&worst_gain"
 echo "gbw_mhz = $&gbw_mhz"
 echo "pm_deg = $&worst_pm"
 echo "cmfb_pm_deg = $&worst_cmpm"
