@@ -1,0 +1,158 @@
+"""Model parameters of one corner from block simulations."""
+
+import dataclasses
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from mudlin import blocks, loop
+from mudlin.model import ModelParameters
+
+# Comparator input pair, each side two 2 um by 0.3 um halves
+# Its offset is not simulated by a block bench, so the model takes three sigma of the pair's
+# threshold mismatch from the PDK's figure for the lv NMOS, 3.9 mV um over the root of the area.
+NMOS_MISMATCH_MV_UM = 3.9
+COMPARATOR_PAIR_AREA_UM2 = 2 * 2.0 * 0.3
+
+# Summer gain from integrator 2 to the comparator, 479 kohm against 25 kohm
+SUMMER_GAIN = 479.0 / (479.0 + 25.0)
+
+
+def comparator_offset_v():
+    """Three sigma of the comparator's input offset, referred to integrator 2's output."""
+    sigma = math.sqrt(2) * NMOS_MISMATCH_MV_UM / math.sqrt(COMPARATOR_PAIR_AREA_UM2) * 1e-3
+    return 3 * sigma / SUMMER_GAIN
+
+
+def design_delay():
+    """Delay in periods at which K0 and K1' are derived."""
+    return getattr(loop, "DESIGN_DELAY", loop.effective_delay())
+
+
+@dataclass
+class BlockFigures:
+    """What the block benches printed at one corner."""
+
+    gain1_db: float
+    gbw1_hz: float
+    gain2_db: float
+    gbw2_hz: float
+    decision_s: float
+    dac_delay_s: float
+    noise_vrms: float
+    swing1_v: float
+    swing2_v: float
+
+    def write(self, path):
+        lines = [f"{field.name} = {getattr(self, field.name)!r}\n" for field in dataclasses.fields(self)]
+        Path(path).write_text("".join(lines))
+
+
+class Corner:
+    """Block simulations of one corner, run through the signoff header and netlist."""
+
+    def __init__(self, header, netlist, folder):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.ugf_cache = {}
+
+    def _run(self, bench, name=None, parameters=None):
+        deck = blocks.compose(blocks.BENCHES / f"{bench}.sp", self.header, self.netlist, parameters)
+        return blocks.run(deck, self.folder / "blocks", name or bench)
+
+    def figures(self):
+        """Run the op-amp, comparator, noise and swing benches."""
+        opamp1 = self._run("opamp1")
+        opamp2 = self._run("opamp2")
+        comparator = self._run("comparator")
+        noise = self._run("noise")
+        swing = self._run("swing")
+        gain1, gbw1 = blocks.need(opamp1, ["gain_db", "gbw_mhz"], "opamp1")
+        gain2, gbw2 = blocks.need(opamp2, ["gain_db", "gbw_mhz"], "opamp2")
+        decision, dac_delay = blocks.need(comparator, ["decision_ns", "dac_delay_ns"], "comparator")
+        (noise_uvrms,) = blocks.need(noise, ["vin_uvrms"], "noise")
+        swing1, swing2 = blocks.need(swing, ["swing1_v", "swing2_v"], "swing")
+        result = BlockFigures(
+            gain1_db=gain1, gbw1_hz=gbw1 * 1e6, gain2_db=gain2, gbw2_hz=gbw2 * 1e6,
+            decision_s=decision * 1e-9, dac_delay_s=dac_delay * 1e-9, noise_vrms=noise_uvrms * 1e-6,
+            swing1_v=swing1, swing2_v=swing2)
+        result.write(self.folder / "blocks.txt")
+        return result
+
+    def ugf(self, code1, code2):
+        """Unity-gain frequencies of both integrators in Hz at one code on each."""
+        key = (int(code1), int(code2))
+        if key not in self.ugf_cache:
+            figures = self._run("integrator_ugf", f"integrator_ugf_{key[0]}_{key[1]}",
+                                {"code1": key[0], "code2": key[1]})
+            self.ugf_cache[key] = tuple(blocks.need(figures, ["ugf1_hz", "ugf2_hz"], "integrator_ugf"))
+        return self.ugf_cache[key]
+
+
+def model_parameters(figures, ugf, cycles, seed, duty=0.5, dc=0.0, amplitude=0.0, frequency_hz=0.0,
+                     phase_rad=0.0, noise=True):
+    """ModelParameters from a corner's block figures and its integrators' unity-gain frequencies."""
+    k0, k1_prime, k2_prime = loop.eld_coefficients(design_delay())
+    g2 = k2_prime / loop.G1
+    parameters = ModelParameters(
+        cycles=int(cycles), seed=int(seed), period_s=loop.PERIOD, steps=32, duty=duty,
+        k0=k0, k1_prime=k1_prime, g1=loop.G1, g2=g2, resonator=loop.resonator_coefficient(g2),
+        ugf1_hz=ugf[0], ugf2_hz=ugf[1],
+        a0_1=10 ** (figures.gain1_db / 20), a0_2=10 ** (figures.gain2_db / 20),
+        gbw1_hz=figures.gbw1_hz, gbw2_hz=figures.gbw2_hz,
+        swing1_v=figures.swing1_v, swing2_v=figures.swing2_v,
+        offset_v=comparator_offset_v(), decision_s=figures.decision_s,
+        dac_rise_s=figures.dac_delay_s, dac_fall_s=figures.dac_delay_s, dac_level=1.0,
+        noise_vrms=figures.noise_vrms if noise else 0.0,
+        dc=dc, amplitude=amplitude, frequency_hz=frequency_hz, phase_rad=phase_rad)
+    parameters.validate()
+    return parameters
+
+
+def target_ugf():
+    """Unity-gain frequencies of both integrators at nominal RC, g fs/(2 pi) in volts."""
+    g2 = loop.eld_coefficients(design_delay())[2] / loop.G1
+    ugf1 = loop.G1 / (2 * math.pi * loop.PERIOD) * loop.SCALE1 / loop.FULL_SCALE
+    ugf2 = g2 / (2 * math.pi * loop.PERIOD) * loop.SCALE2 / loop.SCALE1
+    return ugf1, ugf2
+
+
+# Cycles run before a record starts, so that the start-up is not in it
+SETTLE_CYCLES = 1024
+
+
+def model_record(runs, figures, codes, cycles, seed, folder, duty=0.5, dc=0.0, amplitude=0.0,
+                 frequency_hz=0.0, phase_rad=0.0):
+    """Bits of a model run at the given codes, phase_rad at the record's first bit."""
+    from mudlin.model import run as run_model
+
+    settle_phase = 2 * math.pi * frequency_hz * SETTLE_CYCLES * loop.PERIOD
+    parameters = model_parameters(figures, runs.ugf(*codes), cycles + SETTLE_CYCLES, seed, duty=duty,
+                                  dc=dc, amplitude=amplitude, frequency_hz=frequency_hz,
+                                  phase_rad=phase_rad - settle_phase)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters.write(folder / "parameters.txt")
+    result = run_model(parameters, folder.parent / "model_work", folder / "bits.txt", folder / "summary.txt")
+    return result.bits[SETTLE_CYCLES:], result.summary
+
+
+def trim_from_model(runs, figures, folder, seeds=(1, 2)):
+    """Two model captures at the trim procedure's codes, and the procedure's estimate."""
+    from mudlin import trim
+
+    stimulus = trim.capture_stimulus()
+    captures = []
+    for codes, seed in zip((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES), seeds):
+        print(f"corner: model capture at codes {codes[0]} and {codes[1]}", flush=True)
+        bits, _ = model_record(runs, figures, codes, trim.MAX_BITS, seed,
+                               Path(folder) / f"capture_{codes[0]}_{codes[1]}",
+                               dc=stimulus.dc, amplitude=stimulus.amplitude,
+                               frequency_hz=stimulus.frequency_hz, phase_rad=stimulus.phase_rad)
+        trim.write_capture(Path(folder) / f"capture_{codes[0]}_{codes[1]}.txt", codes, bits)
+        captures.append(trim.Capture(codes, bits))
+    estimate = trim.estimate(stimulus, captures)
+    print(f"corner: trim procedure gives rc1 {estimate.rc1:.4f}, rc2 {estimate.rc2:.4f}, "
+          f"delay {estimate.delay:.4f} T, codes {estimate.trim1} and {estimate.trim2}", flush=True)
+    return estimate
