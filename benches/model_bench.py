@@ -1,6 +1,10 @@
 """Model command bench: SNDR after trim."""
 
 import sys
+from pathlib import Path
+
+# Run from the project root as a plain script
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mudlin import blocks, corner, loop, spectrum, trim
 from mudlin.model import ModelError

@@ -1,6 +1,10 @@
 """Trim command bench."""
 
 import sys
+from pathlib import Path
+
+# Run from the project root as a plain script
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mudlin import blocks, corner, trim
 from mudlin.model import ModelError

@@ -142,7 +142,9 @@ def trim_from_model(runs, figures, folder, seeds=(1, 2)):
     """Two model captures at the trim procedure's codes, and the procedure's estimate."""
     from mudlin import trim
 
-    stimulus = trim.capture_stimulus()
+    from mudlin import trim_montecarlo
+
+    stimulus = trim.Stimulus(amplitude=trim_montecarlo.TONE_AMPLITUDE, frequency_hz=trim_montecarlo.TONE_HZ)
     captures = []
     for codes, seed in zip((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES), seeds):
         print(f"corner: model capture at codes {codes[0]} and {codes[1]}", flush=True)
