@@ -42,10 +42,11 @@ CBIT bit 0 1p
 
 .save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) v(refp) i(vdd) i(vrefp)
 
-* Loosen the truncation check to twice the default
-* reltol stays at 1e-4, because 1e-3 also loosens Newton and let the integrator states drift by
-* millivolts. trtol 28 stopped the slow run at a 0.5 V common mode with a timestep too small at refp.
-.option trtol=14
+* Keep the default truncation check
+* With trtol 14 and a 5 ns step cap, five of the fifteen extracted-core decks stopped with a timestep too
+* small in the first step after a rising clock edge, and ngspice can't retry such a step with the PSP
+* devices. With trtol 7 and a 2 ns cap none of them stopped.
+.option trtol=7
 
 * Check device currents to 0.1 nA
 * With the core extracted, Newton failed at the first step after some rising clock edges at every step
@@ -56,8 +57,8 @@ CBIT bit 0 1p
 .control
 set wr_singlescale
 
-* Let the step grow to 5 ns between clock edges
-tran 1n 20.02u 0 5n
+* Let the step grow to 2 ns between clock edges
+tran 1n 20.02u 0 2n
 wrdata bit.txt v(bit)
 
 * Power while converting, after start-up

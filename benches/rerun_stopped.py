@@ -1,4 +1,4 @@
-"""Rerun of stopped modulator decks with a tighter step setting."""
+"""Rerun of stopped modulator decks with another step setting."""
 
 import argparse
 import os
@@ -27,16 +27,18 @@ def stopped_cases(folder):
     return [case for case in cases if STOP in (case / "run.log").read_text(errors="replace")]
 
 
-def tighten(deck):
-    """The deck with the default truncation check and a 2 ns step cap."""
-    text, trtol = re.subn(r"(?m)^\.option trtol=14$", ".option trtol=7", deck)
-    text, cap = re.subn(r"(?m)^tran 1n 20\.02u 0 5n$", "tran 1n 20.02u 0 2n", text)
-    if trtol != 1 or cap != 1:
+def restep(deck, trtol, cap):
+    """The deck with another truncation check and step cap, nothing else changed."""
+    text, found_trtol = re.subn(r"(?m)^\.option trtol=\S+$", f".option trtol={trtol}", deck)
+    text, found_cap = re.subn(r"(?m)^tran 1n 20\.02u 0 \S+$", f"tran 1n 20.02u 0 {cap}", text)
+    if found_trtol != 1 or found_cap != 1:
         raise SystemExit("rerun: the deck's trtol or tran line is not the modulator bench's")
+    if text == deck:
+        raise SystemExit(f"rerun: the deck already runs at trtol {trtol} with a {cap} step cap")
     return text
 
 
-def rerun(case, spice_init, out):
+def rerun(case, spice_init, out, trtol, cap):
     """Rerun one case and return its line of the table."""
     target = Path(out) / case.name
     if target.exists():
@@ -44,7 +46,7 @@ def rerun(case, spice_init, out):
     target.mkdir(parents=True)
     shutil.copy(case / "cells.spice", target / "cells.spice")
     deck = (case / "run.sp").read_text()
-    (target / "run.sp").write_text(tighten(deck))
+    (target / "run.sp").write_text(restep(deck, trtol, cap))
     stopped_at = re.search(r"Timestep too small; time = (\S+),", (case / "run.log").read_text()).group(1)
     print(f"rerun: {case.name}, stopped at {stopped_at} s", flush=True)
     environment = {"SPICE_USERINIT_DIR": str(spice_init)}
@@ -66,12 +68,14 @@ def rerun(case, spice_init, out):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Rerun stopped modulator decks with trtol 7 and a 2 ns step cap")
+    parser = argparse.ArgumentParser(description="Rerun stopped modulator decks with another step setting")
     parser.add_argument("--runs", default="build/signoff/mudlin/spec/modulator",
                         help="folder of the modulator run folders of a signoff run")
     parser.add_argument("--spice-init", default="build/signoff/mudlin/spice",
                         help="folder of the .spiceinit that signoff wrote")
     parser.add_argument("--out", default="build/rerun_stopped")
+    parser.add_argument("--trtol", default="14", help="truncation check of the rerun")
+    parser.add_argument("--cap", default="5n", help="step cap of the rerun")
     parser.add_argument("--jobs", type=int, default=1)
     options = parser.parse_args(arguments)
 
@@ -81,7 +85,8 @@ def main(arguments=None):
         raise SystemExit(f"rerun: no .spiceinit in {options.spice_init}")
     print(f"rerun: {len(cases)} stopped decks in {options.runs}", flush=True)
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        rows = list(pool.map(lambda case: rerun(case, Path(options.spice_init).resolve(), options.out), cases))
+        rows = list(pool.map(lambda case: rerun(case, Path(options.spice_init).resolve(), options.out,
+                                                 options.trtol, options.cap), cases))
 
     # Report
     failed = 0

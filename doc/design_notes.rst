@@ -359,3 +359,25 @@ Stops after the clock edges remain
 ----------------------------------
 
 The clean-clone CI run of 82645db, with the third opamp1 repair, the current check and the reference without decoupling, still stopped five of its 15 modulator runs with a timestep too small at ``refp``: slow with a 0.5 V common mode at 5.95 µs, fast with 0.7 V at 18.1 µs, and mismatch samples 2, 7 and 8 at tt at 12.3, 14.1 and 3.135 µs. The ten that finished gave -0.077 to +0.170% FS and took 950 to 1150 s each with eight runs at once. Each of the settings that lifted one stop earlier (the current check, the reference without decoupling) only moved the trajectory, so a stop came at another edge of another deck. On the sample 8 deck, gmin = 1e-9, the schematic of opamp1 in place of its extraction and the schematic of the comparator each let the run pass 3.135 µs, which points at no single block. Newton fails at the first point after the edge's breakpoint and then at every shorter step, so the run cannot go on. The cause is not found, and ``bitstream_mean`` and ``bitstream_mean_mismatch`` are listed in ``signoff/pending`` again with the runs that stopped.
+
+Newton failure after the rising clock edge
+------------------------------------------
+
+The five extracted-core decks that stopped in CI were rerun directly from their run folders, and each stopped at the same time as in CI. Mismatch sample 8, the shortest, stops at 3.135 µs and sample 2 at 12.3225 µs, both exactly on the breakpoint at the start of a rising clock edge, so Newton fails in the first step into the edge, while the circuit is still quiet. The last accepted point of sample 8 shows every logic net at a rail, the comparator in reset with its tail at 0.47 V, and 10.8 mV at the comparator input. The failure is a Newton iteration that does not settle, not a slow one: with 500 iterations a step (``itl4``) the deck stops at the same time. A copy of the deck with 796 inert behavioural sources, which changed the time points from 0.58 ns on, also stopped at 3.135 µs, so the stop is tied to that edge and not to the exact step sequence before it.
+
+A conductance of 1 nS from nets to ground, switched on 10 fs after the breakpoint so that the state at the breakpoint is unchanged, let the step converge when it was placed on every net, on the comparator's nets (even on one of them, its tail) or on integrator 2's nets, and did not when it was placed on integrator 1's 548 nets. Such a small change deciding the outcome points at a discontinuity in a device evaluation that the Newton iterates bounce across, which cannot be located further without the simulator's iterates. Once that first solve fails, ngspice retries at an eighth of the step with the PSP and r3_cmc devices evaluated at the failed iterate, because its OSDI load has no predictor, so every retry fails down to 6.25e-21 s and the run is lost. The bench must keep the first solve from failing.
+
+Three settings were run over the CI decks (direct reruns, core and comparator extracted, before the design delay moved to 0.63 T).
+
+===========================================  ============================================  ==========================
+setting of the modulator bench               decks that stopped                            decks not run
+===========================================  ============================================  ==========================
+none (trtol 14, 5 ns step cap)               5 of 15 (CI of 82645db and 4b9ea69)
+rshunt 1e9, a 1 nS shunt on every node       1 of 6 (fast, 0.5 V, at 2.51 µs, which had    9, after the first stop
+                                             finished without it)
+gmin 1e-9                                    1 of 5 (sample 2 at 12.3225 µs, as without    10, after the first stop
+                                             it)
+trtol 7 with a 2 ns step cap                 0 of 15
+===========================================  ============================================  ==========================
+
+The bench now keeps ngspice's default truncation check and caps the step at 2 ns, which makes the steps into each edge shorter and leaves the configuration's reltol, the 20 µs run and the 256 counted bits as they were. At tt it gave -0.0522% FS, 0.8482 mW and peak swings of 195.9 and 87.5 mV, against -0.0522% FS and 0.848 mW with the old setting, and it took about 15% more analysis time (851 s against 745 s for the tt deck with the shunt, both with five to eight runs on the machine). The five decks that had stopped gave -0.0897 (fast, 0.7 V), -0.0345 (slow, 0.5 V), -0.1860, +0.0123 and +0.0892% FS (samples 2, 7 and 8). Note that these runs used the resistors of the 0.583 T design delay, and each change of the circuit moves every trajectory, so only a CI run of the present netlists shows whether any deck still stops. ``benches/rerun_stopped.py`` reruns every stopped deck of a signoff run with another step setting and prints its mean.

@@ -14,14 +14,14 @@ from mudlin.model import ModelParameters
 NMOS_MISMATCH_MV_UM = 3.9
 COMPARATOR_PAIR_AREA_UM2 = 2 * 2.0 * 0.3
 
-# Summer gain from integrator 2 to the comparator, 479 kohm against 25 kohm
-SUMMER_GAIN = 479.0 / (479.0 + 25.0)
 
 
 def comparator_offset_v():
     """Three sigma of the comparator's input offset, referred to integrator 2's output."""
+    values = loop.component_values(design_delay())
+    summer_gain = values["r_k0"] / (values["r_k0"] + values["r_summer"])
     sigma = math.sqrt(2) * NMOS_MISMATCH_MV_UM / math.sqrt(COMPARATOR_PAIR_AREA_UM2) * 1e-3
-    return 3 * sigma / SUMMER_GAIN
+    return 3 * sigma / summer_gain
 
 
 def design_delay():
