@@ -37,6 +37,11 @@ RPPD_END = 70.0e-6
 RETIMER_AND_DRIVER = 0.57e-9
 INTEGRATOR_LAG = 4.6e-9
 
+# Delay at which K0 and K1' are derived, in periods
+# It lies above effective_delay() because it maximises the worst-tone SNDR over every corner's
+# extracted delays and 45 to 55% clock duty, where both integrators lag (python3 -m mudlin.design_delay).
+DESIGN_DELAY = 0.64
+
 
 def eld_coefficients(tau, k1=K1, k2=K2):
     """K0, K1' and K2' from the Taylor expansion of H(s) exp(s tau), tau in periods."""
@@ -136,9 +141,9 @@ def component_values(tau):
 
 
 def main():
-    tau = effective_delay()
-    print(f"effective delay = {tau:.4f} T")
-    for name, value in component_values(tau).items():
+    print(f"effective delay = {effective_delay():.4f} T")
+    print(f"design delay = {DESIGN_DELAY:.4f} T")
+    for name, value in component_values(DESIGN_DELAY).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -6,8 +6,8 @@ XR12P INP SUMP VSS rppd w=1u l=486.27u b=0 ; 125 kohm, R12 C2 = 4 T gives g2 = 1
 XR12N INN SUMN VSS rppd w=1u l=486.27u b=0 ; 125 kohm, n side
 
 * DAC2 resistors
-XRDP DACP SUMP VSS rppd w=0.5u l=590.67u b=0 ; 300 kohm sets K1' = 2.08 at tau = 0.583 T
-XRDN DACN SUMN VSS rppd w=0.5u l=590.67u b=0 ; 300 kohm, n side
+XRDP DACP SUMP VSS rppd w=0.5u l=574.85u b=0 ; 292 kohm sets K1' = 2.14 at tau = 0.64 T
+XRDN DACN SUMN VSS rppd w=0.5u l=574.85u b=0 ; 292 kohm, n side
 
 * Fixed capacitor, 34 units of 40 fF per side
 XCP00 OUTP SUMP cap_cmim w=5.11u l=5.11u

@@ -6,8 +6,8 @@ XR2P INP OUTP VSS rppd w=1u l=97.04u b=0 ; 25 kohm keeps the pole with the compa
 XR2N INN OUTN VSS rppd w=1u l=97.04u b=0 ; 25 kohm, n side
 
 * K0 branch
-XRKP K0P OUTP VSS rppd w=0.5u l=942.97u b=0 ; 479 kohm weights 1 V of DAC0 as K0 = 1.04 units of 0.05 V
-XRKN K0N OUTN VSS rppd w=0.5u l=942.97u b=0 ; 479 kohm, n side
+XRKP K0P OUTP VSS rppd w=0.5u l=845.03u b=0 ; 429 kohm weights 1 V of DAC0 as K0 = 1.16 units of 0.05 V
+XRKN K0N OUTN VSS rppd w=0.5u l=845.03u b=0 ; 429 kohm, n side
 
 * Wire estimates
 CWOP OUTP VSS 5f

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mudlin import loop
+from mudlin import design_delay, loop
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,6 +38,21 @@ def test_late_part_gives_the_scaled_sequence():
     k0, k1_prime, k2_prime = loop.eld_coefficients(0.6)
     late = loop.pulse_response(k0, k1_prime, k2_prime, 0.65, 3)
     assert late == pytest.approx([1.87625, 2.95, 3.95], abs=1e-6)
+
+
+def test_lagged_loop_matches_its_equivalent():
+    # First-order integrator lags against the equivalent loop's pure delays and raised K0
+    for real in design_delay.real_delays():
+        assert design_delay.pulse_mismatch(loop.DESIGN_DELAY, real) < 0.02, real
+
+
+def test_equivalent_loop_needs_the_raised_k0():
+    real = design_delay.real_delays()[0]
+    equivalent = design_delay.equivalent_loop(loop.DESIGN_DELAY, real)
+    k0, _, _ = loop.eld_coefficients(loop.DESIGN_DELAY)
+    lagged = design_delay.lagged_pulse_response(loop.DESIGN_DELAY, real, 12)
+    plain = loop.pulse_response(k0, equivalent.k1_prime, 1.0, equivalent.delay, 12)
+    assert np.max(np.abs(lagged - plain)) > 0.1
 
 
 def test_resonator_puts_zeros_in_band():
@@ -72,7 +87,7 @@ def _rppd_lengths(cell):
     ("summer", "XRKP", "r_k0"),
 ])
 def test_netlist_resistors_follow_the_derivation(cell, instance, name):
-    values = loop.component_values(loop.effective_delay())
+    values = loop.component_values(loop.DESIGN_DELAY)
     lengths = _rppd_lengths(cell)
     # A long resistor is drawn as a chain of straight units named instance01, instance02 and on
     units = [lengths[instance]] if instance in lengths else [
