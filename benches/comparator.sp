@@ -39,10 +39,10 @@ VVG2 vg2 0 0.58
 VSUM vsum 0 0.6
 R1P out1p vg1 40k
 R1N out1n vg1 40k
-R2P out2p vg2 300k
-R2N out2n vg2 300k
-R0P out0p vsum 460k
-R0N out0n vsum 460k
+R2P out2p vg2 292k
+R2N out2n vg2 292k
+R0P out0p vsum 429k
+R0N out0n vsum 429k
 CBIT bit 0 1p
 
 .control
