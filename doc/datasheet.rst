@@ -45,7 +45,7 @@ The loop filter is a chain of two integrators with distributed feedback and a re
 * K1' = K1 + K2 tau
 * K2' = K2
 
-``python3 -m mudlin.loop`` prints tau and every resistor and capacitor, and the tests hold the netlists to it. The delays come from the schematic benches at typical.
+The real loop cannot use the typical delay. The K0 path sees only the DAC edge, the K1' path also sees integrator 2's lag, and the K2 path sees both integrators' lags, which on the extracted integrators are about twice what the op-amp GBW alone gives. Over the corners and a clock duty of 45 to 55%, the effective delay spans 0.565 to 0.779 T. K0 and K1' are therefore derived at the design delay of 0.64 T, which maximises the worst-tone SNDR of the ideal loop over all those delays (``python3 -m mudlin.design_delay``, see the design delay document). ``python3 -m mudlin.loop`` prints the typical effective delay, the design delay and every resistor and capacitor, and the tests hold the netlists to it.
 
 .. list-table::
    :header-rows: 1
@@ -54,16 +54,16 @@ The loop filter is a chain of two integrators with distributed feedback and a re
      - Value
      - Source
    * - retimer and DAC driver delay
-     - 0.57 ns
-     - comparator bench, ``dac_delay_ns`` at tt
-   * - integrator lag
-     - 4.6 ns
-     - noise gain 1.42 at integrator 1's unity-gain frequency (integrator bench) over 2 pi times 49.2 MHz (opamp1 bench), both at tt
-   * - effective delay tau
-     - 0.583 T
-     - 
+     - 0.57 ns at tt, 0.90 ns at slow, 0.41 ns at fast
+     - comparator bench, ``dac_delay_ns``, extracted comparator
+   * - integrator lags
+     - 5.8 and 4.4 ns at tt, code 16
+     - integrator_ugf bench, phase at 4 MHz, extracted core
+   * - design delay tau
+     - 0.64 T
+     - ``mudlin.loop.DESIGN_DELAY``
    * - K0, K1', K2'
-     - 1.044, 2.083, 1.000
+     - 1.165, 2.140, 1.000
      - 
    * - g1, g2, resonator gr
      - 0.8, 1.25, 6.4e-4
@@ -83,13 +83,13 @@ The loop filter is a chain of two integrators with distributed feedback and a re
    * - R12
      - 125 kΩ
    * - Rdac2
-     - 300 kΩ
+     - 292 kΩ
    * - C2
      - 2 pF at code 16, 34 fixed units and a 5-bit bank of 40 fF units
    * - resonator T network
      - 500 kΩ arms, 336 kΩ bridged between the sides, 2.49 MΩ in all
    * - summer
-     - 25 kΩ from integrator 2, 479 kΩ from DAC0
+     - 25 kΩ from integrator 2, 429 kΩ from DAC0
 
 Integrator 1 carries 0.25 V differential per loop unit and integrator 2 carries 0.05 V.
 

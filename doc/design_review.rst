@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), and a review of the later work whose two layout cases (L5, L6) are entered here. This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), a review of the later work (L1 to L6) and a review of the drawn core (D1 to D6), whose cases are entered here as they are taken up. This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - DR1
      - Coefficients derived at T/2 while the real loop adds the retimer delay and each integrator's lag, about 0.55 to 0.6 T in all. The ideal loop then fell below 70 dB at the slow corner.
      - serious
-     - K0 and K1' are derived at the effective delay (``mudlin.loop.effective_delay``), 0.588 T from the typical delays. opamp2 has a 40 MHz GBW target as well.
-     - ``tests/test_loop.py`` checks the derivation at 0.5 T and 0.6 T against the sampled pulse response of the designed NTF. The opamp2 bench prints ``gbw_mhz``. The model bench at every corner is pending.
+     - K0 and K1' are derived at the design delay of 0.64 T (case L1). opamp2 has a 40 MHz GBW target as well. The model carries each corner's DAC delay and integrator lags.
+     - ``tests/test_loop.py`` checks the derivation at 0.5 T and 0.6 T against the sampled pulse response of the designed NTF. The opamp2 bench prints ``gbw_mhz``. The ``sndr`` row of the model bench at every corner.
    * - DR2
      - Integrator 2 at 0.1 V per unit reached ±480 mV per side at RC 0.82 with +0.25 FS DC and clipped at the fast, hot, 1.08 V crossing.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - The SNDR margin was taken from the best tone. At the worst tone, 20 µVrms gives 69.3 to 69.9 dB.
      - serious
      - Noise design limit of 10 µVrms. SNDR is the worst of four tones.
-     - Noise bench. The model bench is pending.
+     - Noise bench. The ``sndr`` row of the model bench, the worst of four tones at three duties.
    * - DR4
      - opamp1 flicker noise with 100 µm² input devices gave 13.6 µVrms in total.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - A 55% duty clock moves the falling edge by 3.1 ns, which the loop never sees in any row, and which can cost 1.2 to 1.8 dB.
      - serious
      - The model's SNDR bench must run at 45, 50 and 55% duty at each corner and print the worst.
-     - The modulator bench takes a ``duty`` parameter. The model bench is pending.
+     - The modulator bench takes a ``duty`` parameter. The model bench runs every tone at 45, 50 and 55% duty and prints the worst.
    * - C1
      - opamp1 gain falls to 55.8 dB at ff, 85 C and 1.08 V with a 0.7 V input common mode, because the input pair keeps only 0.15 V of drain headroom under a 0.66 V virtual ground.
      - serious
@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - C5
      - The whole-modulator transient took 331 to 447 s in CI, with 186 time points a period and about 8 ms a point.
      - minor
-     - Partly repaired. The time goes to the device evaluation at the points within 2.5 ns of each clock edge. The bench now sets trtol 14 and a 5 ns step cap, at the configuration's reltol, which took 0.77 of the time at tt with the same bitstream and finished the runs that stopped before. With the core extracted it still takes 563 s at tt.
+     - Not repaired. The time goes to the device evaluation at the points within 2.5 ns of each clock edge. trtol 14 with a 5 ns step cap took 0.77 of the time at tt, but let five extracted-core decks stop (case D1), so the bench is back at trtol 7 with a 2 ns cap. With the core extracted it takes 557 s at tt with six runs at once.
      - Analysis time in the modulator run logs. ``modulator_time`` in ``signoff/pending``.
    * - C6
      - Four benches each rebuilt both integrators and their servos.
@@ -117,6 +117,21 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - minor
      - Partly repaired. The diode-loaded CMFB pair must absorb the current mismatch between the tail half and the fixed loads. With the loads referenced to a tail finger that follows the tail (case C1), the extracted error is -25.3 to +26.2 mV, against up to -89 mV before. The follower tracks the tail with a slope of about 0.7 and moves with the supply through its body effect, so the ±20 mV design target is still missed after three recorded attempts.
      - The opamp1 bench prints ``out_cm_error_mv``. ``opamp1_output_cm`` in ``signoff/pending``.
+   * - L1
+     - A 55% duty clock moves the DAC edge 3.1 ns later, and coefficients derived at the typical delay lose the margin that trim residue and noise need.
+     - serious
+     - The design delay is the one that maximises the worst-tone SNDR of the ideal loop over every corner's extracted delays and 45 to 55% duty: 0.64 T, with K0 = 1.165 and K1' = 2.140. The extracted integrators lag about twice as much as the GBW alone gives, which is why it lies above the 0.61 T first estimated. Only Rdac2 (292 kΩ) and the summer's K0 resistor (429 kΩ) changed.
+     - ``python3 -m mudlin.design_delay`` and the design delay document, ``tests/test_loop.py`` (netlists at the design delay, lagged loop against its equivalent), the ``sndr`` row at 45, 50 and 55% duty.
+   * - L4
+     - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.
+     - serious
+     - Not repaired. The modulator transient now takes 423 to 622 s with six runs at once. The trim fault is aimed at the short ``integrator1_ugf_trimmed`` row.
+     - CI wall time printed by ``.ci/run``. ``modulator_time`` in ``signoff/pending``.
+   * - D1
+     - Five of the fifteen extracted-core modulator decks stopped with a timestep too small in the first step after a rising clock edge, the same five at the same times in two CI runs.
+     - serious
+     - The Newton solve of that step fails and ngspice cannot retry it with the PSP devices. A 1 nS shunt on every node and gmin of 1 nS each still stopped a deck. With ngspice's default truncation check (trtol 7) and a 2 ns step cap, all fifteen decks finish, on the netlists of both design delays, at the configuration's reltol with the 20 µs run and 256 counted bits.
+     - ``bitstream_mean``, ``bitstream_mean_typical`` and ``bitstream_mean_mismatch`` rows. The attempts are in the design notes.
    * - L5
      - The Miller-cap fault patched the schematic alone, which the extracted rows no longer see.
      - serious
