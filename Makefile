@@ -6,7 +6,7 @@ BENCH ?= modulator
 
 LAYOUT_PYTHON ?= python3
 
-.PHONY: all modulator bench layout pictures crossings test check clean
+.PHONY: all modulator bench layout pictures crossings trim-montecarlo rerun-stopped test check clean
 
 all: modulator
 
@@ -32,6 +32,14 @@ pictures: layout
 # Block benches at the crossings, table in doc/crossings.rst
 crossings: layout
 	python3 benches/crossings.py
+
+# Trim procedure over 30 seeds of model captures at each corner
+trim-montecarlo: layout
+	signoff sim benches/trim_montecarlo.toml trim_montecarlo --corner tt,slow,fast -j 3 --out build/trim_montecarlo
+
+# Stopped modulator decks of the last sign-off run, rerun with another step setting
+rerun-stopped:
+	python3 benches/rerun_stopped.py --jobs 4
 
 test:
 	python3 -m pytest -v tests

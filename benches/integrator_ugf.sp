@@ -102,5 +102,23 @@ if ugf2 < 0
 end
 echo "ugf1_hz = $&ugf1"
 echo "ugf2_hz = $&ugf2"
+
+* Lag of each integrator from its phase short of 90 degrees at 4 MHz
+* The op-amp's pole, its input capacitance and the sense load all add to it, so the model takes
+* its op-amp pole from this lag rather than from the GBW of the open loop.
+let phase1 = 180/pi*ph((v(o1p) - v(o1n))/(v(in1p) - v(in1n)))
+let phase2 = 180/pi*ph((v(o2p) - v(o2n))/(v(o1p) - v(o1n)))
+let lag1 = 1e9
+let lag2 = 1e9
+meas ac lag1 find phase1 at=4meg
+meas ac lag2 find phase2 at=4meg
+let lag1_ns = (90 - lag1)/360/4e6*1e9
+let lag2_ns = (90 - lag2)/360/4e6*1e9
+if lag1 > 1e8 | lag2 > 1e8
+  echo "error: no phase at 4 MHz"
+  quit 1
+end
+echo "lag1_ns = $&lag1_ns"
+echo "lag2_ns = $&lag2_ns"
 .endc
 .end

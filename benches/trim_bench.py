@@ -23,7 +23,7 @@ def main():
         estimate = corner.trim_from_model(runs, figures, folder)
 
         # Both integrators on transistors at the picked codes
-        ugf1, ugf2 = runs.ugf(estimate.trim1, estimate.trim2)
+        ugf1, ugf2, _, _ = runs.integrators(estimate.trim1, estimate.trim2)
     except (blocks.BlockError, ModelError, trim.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -80,27 +80,37 @@ class Corner:
         result.write(self.folder / "blocks.txt")
         return result
 
-    def ugf(self, code1, code2):
-        """Unity-gain frequencies of both integrators in Hz at one code on each."""
+    def integrators(self, code1, code2):
+        """Unity-gain frequencies (Hz) and lags (s) of both integrators at one code on each."""
         key = (int(code1), int(code2))
         if key not in self.ugf_cache:
             figures = self._run("integrator_ugf", f"integrator_ugf_{key[0]}_{key[1]}",
                                 {"code1": key[0], "code2": key[1]})
-            self.ugf_cache[key] = tuple(blocks.need(figures, ["ugf1_hz", "ugf2_hz"], "integrator_ugf"))
+            ugf1, ugf2, lag1, lag2 = blocks.need(figures, ["ugf1_hz", "ugf2_hz", "lag1_ns", "lag2_ns"],
+                                                 "integrator_ugf")
+            if min(lag1, lag2) <= 0:
+                raise blocks.BlockError(f"integrator lags of {lag1} and {lag2} ns are not delays")
+            self.ugf_cache[key] = (ugf1, ugf2, lag1 * 1e-9, lag2 * 1e-9)
         return self.ugf_cache[key]
 
 
-def model_parameters(figures, ugf, cycles, seed, duty=0.5, dc=0.0, amplitude=0.0, frequency_hz=0.0,
+def model_parameters(figures, integrators, cycles, seed, duty=0.5, dc=0.0, amplitude=0.0, frequency_hz=0.0,
                      phase_rad=0.0, noise=True):
-    """ModelParameters from a corner's block figures and its integrators' unity-gain frequencies."""
+    """ModelParameters from a corner's block figures and its integrators' frequencies and lags.
+
+    Each op-amp's pole is put where it gives the integrator the lag measured on the transistors,
+    because the extracted integrators lag about twice as much as the open-loop GBW alone would make
+    them. Its DC gain is the op-amp bench's, the worse of the two input common modes.
+    """
+    ugf1, ugf2, lag1, lag2 = integrators
     k0, k1_prime, k2_prime = loop.eld_coefficients(design_delay())
     g2 = k2_prime / loop.G1
     parameters = ModelParameters(
         cycles=int(cycles), seed=int(seed), period_s=loop.PERIOD, steps=32, duty=duty,
         k0=k0, k1_prime=k1_prime, g1=loop.G1, g2=g2, resonator=loop.resonator_coefficient(g2),
-        ugf1_hz=ugf[0], ugf2_hz=ugf[1],
+        ugf1_hz=ugf1, ugf2_hz=ugf2,
         a0_1=10 ** (figures.gain1_db / 20), a0_2=10 ** (figures.gain2_db / 20),
-        gbw1_hz=figures.gbw1_hz, gbw2_hz=figures.gbw2_hz,
+        gbw1_hz=1 / (2 * math.pi * lag1), gbw2_hz=1 / (2 * math.pi * lag2),
         swing1_v=figures.swing1_v, swing2_v=figures.swing2_v,
         offset_v=comparator_offset_v(), decision_s=figures.decision_s,
         dac_rise_s=figures.dac_delay_s, dac_fall_s=figures.dac_delay_s, dac_level=1.0,
@@ -128,7 +138,7 @@ def model_record(runs, figures, codes, cycles, seed, folder, duty=0.5, dc=0.0, a
     from mudlin.model import run as run_model
 
     settle_phase = 2 * math.pi * frequency_hz * SETTLE_CYCLES * loop.PERIOD
-    parameters = model_parameters(figures, runs.ugf(*codes), cycles + SETTLE_CYCLES, seed, duty=duty,
+    parameters = model_parameters(figures, runs.integrators(*codes), cycles + SETTLE_CYCLES, seed, duty=duty,
                                   dc=dc, amplitude=amplitude, frequency_hz=frequency_hz,
                                   phase_rad=phase_rad - settle_phase)
     folder = Path(folder)
@@ -138,13 +148,11 @@ def model_record(runs, figures, codes, cycles, seed, folder, duty=0.5, dc=0.0, a
     return result.bits[SETTLE_CYCLES:], result.summary
 
 
-def trim_from_model(runs, figures, folder, seeds=(1, 2)):
+def trim_from_model(runs, figures, folder, seeds=(1, 2), phase_rad=0.0):
     """Two model captures at the trim procedure's codes, and the procedure's estimate."""
     from mudlin import trim
 
-    from mudlin import trim_montecarlo
-
-    stimulus = trim.Stimulus(amplitude=trim_montecarlo.TONE_AMPLITUDE, frequency_hz=trim_montecarlo.TONE_HZ)
+    stimulus = trim.Stimulus(phase_rad=phase_rad)
     captures = []
     for codes, seed in zip((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES), seeds):
         print(f"corner: model capture at codes {codes[0]} and {codes[1]}", flush=True)
