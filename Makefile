@@ -42,7 +42,7 @@ rerun-stopped:
 	python3 benches/rerun_stopped.py --jobs 4
 
 test:
-	python3 -m pytest -v tests
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -v tests
 
 # Tests, then sign-off of every configuration
 check: layout test

@@ -381,3 +381,15 @@ trtol 7 with a 2 ns step cap                 0 of 15
 ===========================================  ============================================  ==========================
 
 The bench now keeps ngspice's default truncation check and caps the step at 2 ns, which makes the steps into each edge shorter and leaves the configuration's reltol, the 20 µs run and the 256 counted bits as they were. At tt it gave -0.0522% FS, 0.8482 mW and peak swings of 195.9 and 87.5 mV, against -0.0522% FS and 0.848 mW with the old setting, and it took about 15% more analysis time (851 s against 745 s for the tt deck with the shunt, both with five to eight runs on the machine). The five decks that had stopped gave -0.0897 (fast, 0.7 V), -0.0345 (slow, 0.5 V), -0.1860, +0.0123 and +0.0892% FS (samples 2, 7 and 8). Note that these runs used the resistors of the 0.583 T design delay, and each change of the circuit moves every trajectory, so only a CI run of the present netlists shows whether any deck still stops. ``benches/rerun_stopped.py`` reruns every stopped deck of a signoff run with another step setting and prints its mean.
+
+Integrator lag twice the GBW figure
+-----------------------------------
+
+The extracted integrators lag 5.8 ns (integrator 1) and 4.4 ns (integrator 2) at tt and code 16, measured from their phase at 4 MHz (``integrator_ugf`` bench), against 3.3 ns from the noise gain of 1.42 over 2 pi times opamp1's open-loop GBW of 68.2 MHz. The op-amp bench puts integrator 1's loop crossover at 23.6 MHz at code 0, which matches the measured lag, so the op-amp's input capacitance and its sense load halve the loop bandwidth. A model with a single pole at the open-loop GBW would have run the loop about 4 ns early. The model therefore puts each op-amp's pole where it gives its integrator the measured lag, and keeps the DC gain of the op-amp bench. The same lags moved the design delay from the 0.61 T first estimated to 0.64 T (see the design delay document).
+
+Trim estimate and the code table
+--------------------------------
+
+The trim procedure's only handle on the delay against the RC scales is the known capacitance ratio between its two captures, at codes 16 and 24. The bank adds 0.02 of the nominal capacitance a code, but the fixed part is larger than 0.68 of it, because wiring and the op-amp's input sit in parallel with the fixed units. The integrators' unity-gain frequencies at the two codes stand 1.1512 to 1.1523 apart on integrator 1 and 1.1566 to 1.1569 on integrator 2 at tt, slow and fast (``integrator_ugf`` bench, extracted core), not 1.16. With the nominal table the procedure put rc1 4.8% and rc2 2.8% low even on model captures with ideal op-amps, no offset and no noise, and the delay at 0.467 T against 0.509 T. With fixed parts of 0.733 and 0.700, read from those ratios, the same captures gave -0.05% and +0.36% and 0.510 T. The procedure and its tests now use these tables.
+
+On model captures with the extracted op-amps (the trim bench's captures, two seeds a corner), rc1 still comes out 2.3 to 2.8% low and rc2 1.8 to 4.0% low, and the codes picked from them leave the trimmed unity-gain frequencies 1.9 to 3.1% below target. The procedure fits one gain and one lag for both op-amps, while the extracted integrators lag 5.8 and 4.4 ns and opamp2 has only 53 dB of gain against opamp1's 67 dB, which is the likely cause. On loops whose op-amps match, the Monte Carlo over 30 seeds gave 3 sigma of at most 0.47% on rc1 and 1.5 to 2.5% on rc2.
