@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - The trim capture can't tell loop delay from RC error. A part at 0.65 T with nominal RC gives the pulse response 1.876, 2.95, 3.95, which a loop at 0.60 T with RC1 = 0.976 and RC2 = 0.926 also gives, scaled by 1.106. A procedure that assumes 0.60 T then leaves integrator 2 about 7% low.
      - serious
      - The trim procedure must take captures at two known codes, fit the delay together with both RC scales, use no corner parameter, and be tested with a delay offset of 3 ns.
-     - ``tests/test_loop.py`` reproduces the sequence. The trim procedure and its bench are pending.
+     - ``tests/test_loop.py`` reproduces the sequence. ``mudlin/trim.py`` fits both RC scales, the delay and the op-amps from captures at codes 16 and 24, using the drawn banks' code tables, and ``tests/test_trim.py`` checks it with a 3 ns late delay and a 55% duty clock. The ``integrator1_ugf_trimmed`` and ``integrator2_ugf_trimmed`` rows at every corner.
    * - R2
      - The op-amp rows were measured at one common mode. At ss, -40 C and 1.08 V a virtual ground of 0.50 V leaves about 0.17 V for the tail.
      - serious
@@ -122,6 +122,11 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - serious
      - The design delay is the one that maximises the worst-tone SNDR of the ideal loop over every corner's extracted delays and 45 to 55% duty: 0.64 T, with K0 = 1.165 and K1' = 2.140. The extracted integrators lag about twice as much as the GBW alone gives, which is why it lies above the 0.61 T first estimated. Only Rdac2 (292 kΩ) and the summer's K0 resistor (429 kΩ) changed.
      - ``python3 -m mudlin.design_delay`` and the design delay document, ``tests/test_loop.py`` (netlists at the design delay, lagged loop against its equivalent), the ``sndr`` row at 45, 50 and 55% duty.
+   * - L2
+     - Two captures of 8,192 bits bound any estimator to 1.0 to 1.45% at one sigma on each RC scale, so a few percent of parts would miss the 4% row.
+     - serious
+     - Captures of 65,536 bits with a -12 dBFS tone at 100 kHz, which gave the lowest spread of the stimuli tried. Over 30 seeds on loops whose op-amps match, 3 sigma was at most 0.47% on rc1 and 1.5 to 2.5% on rc2. On model captures with the extracted op-amps the estimate is biased 2 to 4% low (``trim_estimate`` in ``signoff/pending``), and the trimmed rows hold at -3.5 to -0.8%.
+     - ``make trim-montecarlo`` (30 seeds a corner on the model), ``tests/test_trim.py``, the two trimmed rows.
    * - L4
      - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.
      - serious

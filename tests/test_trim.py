@@ -43,9 +43,7 @@ def _check(result, rc1, rc2, delay):
 
 @pytest.mark.parametrize("rc1, rc2, delay, offset, seed", [
     (0.80, 1.22, TYPICAL + LATE, 0.015, 11),
-    pytest.param(1.22, 0.80, TYPICAL + LATE, -0.015, 12, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason="measured rc2 +1.69 %, which picks TRIM2 = 27 against 28 or 29 (trimmed -2.4 %)")),
+    (1.22, 0.80, TYPICAL + LATE, -0.015, 12),
     (1.00, 1.00, TYPICAL + LATE, 0.02, 13),
     (1.00, 1.00, TYPICAL + LATE + DUTY, -0.02, 14),
     (1.22, 0.80, TYPICAL + LATE + DUTY, 0.01, 15),
@@ -87,8 +85,8 @@ def test_command_line_on_files(tmp_path, capsys):
     assert trim.main([str(tmp_path / "stimulus.txt"), *map(str, paths)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     print(printed)
-    assert int(printed["trim1"]) in _allowed_codes(rc1)
-    assert int(printed["trim2"]) in _allowed_codes(rc2)
+    assert int(printed["trim1"]) in _allowed_codes(rc1, 0)
+    assert int(printed["trim2"]) in _allowed_codes(rc2, 1)
     assert float(printed["rc1"]) == pytest.approx(rc1, rel=0.02)
     assert float(printed["rc2"]) == pytest.approx(rc2, rel=0.02)
     assert float(printed["delay"]) == pytest.approx(delay, abs=0.02)
