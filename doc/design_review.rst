@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - L2
      - Two captures of 8,192 bits bound any estimator to 1.0 to 1.45% at one sigma on each RC scale, so a few percent of parts would miss the 4% row.
      - serious
-     - Captures of 65,536 bits with a -12 dBFS tone at 100 kHz, which gave the lowest spread of the stimuli tried. Over 30 seeds on loops whose op-amps match, 3 sigma was at most 0.47% on rc1 and 1.5 to 2.5% on rc2. On model captures with the extracted op-amps the estimate is biased 2 to 4% low (``trim_estimate`` in ``signoff/pending``), and the trimmed rows hold at -3.5 to -0.8%.
+     - Captures of 65,536 bits with a -12 dBFS tone at 100 kHz, which gave the lowest spread of the stimuli tried. Over 30 seeds on loops whose op-amps match, 3 sigma was at most 0.47% on rc1 and 1.5 to 2.5% on rc2. On model captures with the extracted op-amps, 30 seeds a corner gave 2.69 to 3.20% on rc1 and 4.19 to 5.08% on rc2 at 3 sigma, from a common bias of -2.3 to -2.8%, and 9 of the 90 fits left a trimmed unity-gain frequency outside ±4% (``trim_estimate`` and ``trim_yield`` in ``signoff/pending``). The CI rows, with one seed pair, hold at -3.5 to -0.8%.
      - ``make trim-montecarlo`` (30 seeds a corner on the model), ``tests/test_trim.py``, the two trimmed rows.
    * - L4
      - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.
