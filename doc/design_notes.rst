@@ -393,3 +393,8 @@ Trim estimate and the code table
 The trim procedure's only handle on the delay against the RC scales is the known capacitance ratio between its two captures, at codes 16 and 24. The bank adds 0.02 of the nominal capacitance a code, but the fixed part is larger than 0.68 of it, because wiring and the op-amp's input sit in parallel with the fixed units. The integrators' unity-gain frequencies at the two codes stand 1.1512 to 1.1523 apart on integrator 1 and 1.1566 to 1.1569 on integrator 2 at tt, slow and fast (``integrator_ugf`` bench, extracted core), not 1.16. With the nominal table the procedure put rc1 4.8% and rc2 2.8% low even on model captures with ideal op-amps, no offset and no noise, and the delay at 0.467 T against 0.509 T. With fixed parts of 0.733 and 0.700, read from those ratios, the same captures gave -0.05% and +0.36% and 0.510 T. The procedure and its tests now use these tables.
 
 On model captures with the extracted op-amps (the trim bench's captures, two seeds a corner), rc1 still comes out 2.3 to 2.8% low and rc2 1.8 to 4.0% low, and the codes picked from them leave the trimmed unity-gain frequencies 1.9 to 3.1% below target. The procedure fits one gain and one lag for both op-amps, while the extracted integrators lag 5.8 and 4.4 ns and opamp2 has only 53 dB of gain against opamp1's 67 dB, which is the likely cause. On loops whose op-amps match, a Monte Carlo over 30 seeds gave 3 sigma of at most 0.47% on rc1 and 1.5 to 2.5% on rc2. On the model with the extracted op-amps, ``make trim-montecarlo`` gave 2.7 to 3.2% on rc1 and 4.2 to 5.1% on rc2, and 9 of 90 fits left a trimmed unity-gain frequency outside ±4% (see the trim Monte Carlo document). Separate gains and lags for the two op-amps in the fit, or a higher opamp2 gain, are the next levers.
+
+Planted faults in the clean-clone CI
+------------------------------------
+
+The clean-clone CI of a9c1b71 failed its faults check twice. The trim fault's ``make layout`` died because both faults' builds ran at once and the PDK's PCell loader writes and deletes fixed file names in the temporary folder, so one build deleted the other's file. The layout script now gives the loader a temporary folder of its own, and two builds started together both finished (hand run). The Miller-cap fault's opamp1 bench at slow failed gmin and source stepping on the patched, extracted op-amp, fell into a transient operating point and ran past the 30-minute time-out, which voids the row at every corner, although tt and fast gave failing margins. That case is listed in ``signoff/pending`` and is not mended yet. Neither change was put through a second CI run.

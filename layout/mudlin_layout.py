@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -26,6 +27,11 @@ def load_kit():
         technology.load(os.path.join(KIT, "tech", "sg13g2.lyt"))
     sys.path.insert(0, os.path.join(KIT, "python"))
     sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+
+    # Give the PCell loader a temporary folder of its own
+    # It writes and deletes fixed file names there, so two builds at once (the planted faults are
+    # built side by side) deleted each other's files.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="mudlin_layout_")
     import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
     layout = db.Layout()
     layout.technology_name = "sg13g2"
