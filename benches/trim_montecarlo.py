@@ -24,7 +24,7 @@ def main():
         print("montecarlo: block simulations", flush=True)
         figures = runs.figures()
         target1, target2 = corner.target_ugf()
-        ugf1, ugf2, _, _ = runs.integrators(*trim.CAPTURE_A_CODES)
+        ugf1, ugf2, _, _ = runs.integrators(trim.NOMINAL_CODE, trim.NOMINAL_CODE)
         true_rc = (target1 / ugf1, target2 / ugf2)
         print(f"montecarlo: rc1 {true_rc[0]:.4f} and rc2 {true_rc[1]:.4f} at code 16", flush=True)
     except (blocks.BlockError, ModelError) as error:

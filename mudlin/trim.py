@@ -14,8 +14,11 @@ from scipy.signal import lfilter, ss2tf
 
 from mudlin import loop, loopsim
 
-CAPTURE_A_CODES = (16, 16)
-CAPTURE_B_CODES = (24, 24)
+# Integrator 2's capacitance changes nearly four times as much as integrator 1's between the
+# captures, because delay trades against rc2 and only that change breaks the tie: with codes 16
+# and 24 on both, rc2 scattered 0.75% at one sigma against 0.3% with these (Python loop, 12 seeds).
+CAPTURE_A_CODES = (16, 8)
+CAPTURE_B_CODES = (24, 31)
 NOMINAL_CODE = 16
 LARGEST_CODE = 31
 MAX_BITS = 65536
@@ -88,8 +91,8 @@ class Capture:
 class Estimate:
     """Fitted loop and the codes picked from it.
 
-    rc1 and rc2 are at code 16, delay and lag in periods, inverse_gain is 1/a0 of the op-amps,
-    and offsets holds each capture's comparator offset in loop units.
+    rc1 and rc2 are at code 16, delay and lag in periods, inverse_gain is 1/a0 of opamp1, lag is
+    integrator 1's at code 16, and offsets holds each capture's comparator offset in loop units.
     """
 
     rc1: float
@@ -125,6 +128,30 @@ def capacitor_scale(code, integrator):
     """Capacitance of integrator 0 or 1 at a trim code over its capacitance at code 16."""
     offset = CODE_OFFSETS[integrator]
     return (offset + 0.02 * code) / (offset + 0.02 * NOMINAL_CODE)
+
+
+# Op-amps of the fit, from the integrator_ugf and op-amp benches on the extracted core at tt, slow
+# and fast. Each integrator's lag follows 1 + P/C, because the op-amp's input and wiring capacitance
+# P divide its feedback: from code 16 to 24 integrator 1's lag falls by 4.7 to 5.3% and integrator
+# 2's by 1.0 to 1.9%. A fit that took one lag at both codes saw that change as RC and put both RC
+# scales 2.4% low. Integrator 2 lags 0.69 to 0.84 times integrator 1 at code 16, and opamp2 has
+# 13.4 to 13.7 dB less gain than opamp1, so the fit ties both to integrator 1's.
+LAG_PARASITICS = (0.62, 0.11)
+LAG_RATIO = 0.76
+INVERSE_GAIN_RATIO = 4.75
+
+
+def lag_scale(code, integrator):
+    """Lag of integrator 0 or 1 at a trim code over its lag at code 16."""
+    parasitic = LAG_PARASITICS[integrator]
+    return (1 + parasitic / capacitor_scale(code, integrator)) / (1 + parasitic)
+
+
+def opamps(inverse_gain, lag, codes):
+    """Inverse gains and lags of both integrators at a code pair, from opamp1's and integrator 1's at code 16."""
+    inverse_gains = (inverse_gain, INVERSE_GAIN_RATIO * inverse_gain)
+    lags = (lag * lag_scale(codes[0], 0), LAG_RATIO * lag * lag_scale(codes[1], 1))
+    return inverse_gains, lags
 
 
 def pick_codes(rc1, rc2):
@@ -275,13 +302,13 @@ X1, V1, X2, V2, COSINE, SINE, HELD, DAC = range(8)
 OUTPUTS = [X1, V1, X2, V2]
 
 
-def system_matrix(parameters, inverse_gain, lag, cycles_per_period):
+def system_matrix(parameters, inverse_gains, lags, cycles_per_period):
     """Continuous-time loop around two single-pole op-amps, time in periods.
 
     Each integrator follows dv/dt = rate (r - load v) - scale dx/dt and dx/dt = (v/scale - x/a0)/lag,
     where v is the virtual-ground error in units of the integrator's input, scale is its output
-    scale over its input scale, and lag is the op-amp's 1/(2 pi GBW). Both op-amps share the gain
-    a0 = 1/inverse_gain and the lag. As lag goes to zero this is the loop that loopsim integrates.
+    scale over its input scale, and lag is the op-amp's 1/(2 pi GBW). inverse_gains and lags hold
+    1/a0 and the lag of each integrator. As the lags go to zero this is the loop that loopsim integrates.
     """
     p = parameters
     resonator_weight = p.resonator / p.g1
@@ -293,7 +320,7 @@ def system_matrix(parameters, inverse_gain, lag, cycles_per_period):
          loop.SCALE2 / loop.SCALE1, ((X1, 1.0), (DAC, -dac2_weight))),
     )
     a = np.zeros((8, 8))
-    for output, error, gain, load, scale, inputs in integrators:
+    for (output, error, gain, load, scale, inputs), inverse_gain, lag in zip(integrators, inverse_gains, lags):
         rate = gain * scale
         a[output, error] = 1.0 / (scale * lag)
         a[output, output] = -inverse_gain / lag
@@ -343,9 +370,9 @@ class Sampled:
         return abs(float(np.real(gain / np.prod(1.0 - self.fast_roots))))
 
 
-def sample_loop(parameters, inverse_gain, lag, cycles_per_period):
+def sample_loop(parameters, inverse_gains, lags, cycles_per_period):
     """Exact one-period maps of the loop, split at the retimed DAC edge at parameters.delay."""
-    return Sampled(system_matrix(parameters, inverse_gain, lag, cycles_per_period), parameters.delay)
+    return Sampled(system_matrix(parameters, inverse_gains, lags, cycles_per_period), parameters.delay)
 
 
 def comparator_input(bits, sampled, stimulus, k0):
@@ -499,7 +526,7 @@ class _Drift:
 class _Problem:
     """Total penalty of the captures, each cut to length bits, as a function of the loop.
 
-    The loop is rc1, rc2, the delay, the op-amps' inverse gain and their lag, in periods.
+    The loop is rc1, rc2, the delay, opamp1's inverse gain and integrator 1's lag at code 16, in periods.
     """
 
     def __init__(self, stimulus, captures, length, noise_sigma):
@@ -508,19 +535,19 @@ class _Problem:
         self.records = []
         for capture in captures:
             bits = np.asarray(capture.bits[:length], dtype=float)
-            scales = tuple(capacitor_scale(code, integrator) for integrator, code in enumerate(capture.codes))
-            self.records.append((scales, bits, _Drift(bits, noise_sigma)))
+            self.records.append((capture.codes, bits, _Drift(bits, noise_sigma)))
 
-    def _levels(self, theta, scales, bits):
+    def _levels(self, theta, codes, bits):
         rc1, rc2, delay, inverse_gain, lag = theta
-        parameters = replace(self.base, rc1=rc1 * scales[0], rc2=rc2 * scales[1], delay=delay)
-        sampled = sample_loop(parameters, inverse_gain, lag, self.stimulus.cycles_per_period)
+        parameters = replace(self.base, rc1=rc1 * capacitor_scale(codes[0], 0),
+                             rc2=rc2 * capacitor_scale(codes[1], 1), delay=delay)
+        sampled = sample_loop(parameters, *opamps(inverse_gain, lag, codes), self.stimulus.cycles_per_period)
         return comparator_input(bits, sampled, self.stimulus, self.base.k0), sampled
 
     def cost(self, theta, fresh=False):
         total = 0.0
-        for scales, bits, drift in self.records:
-            level, sampled = self._levels(theta, scales, bits)
+        for codes, bits, drift in self.records:
+            level, sampled = self._levels(theta, codes, bits)
             if fresh:
                 drift.reset()
             else:
@@ -540,8 +567,8 @@ class _Problem:
             for sign in (1.0, -1.0):
                 probe = np.array(theta, dtype=float)
                 probe[i] += sign * step
-                for scales, bits, drift in self.records:
-                    level, sampled = self._levels(probe, scales, bits)
+                for codes, bits, drift in self.records:
+                    level, sampled = self._levels(probe, codes, bits)
                     drift.carry(sampled.denominator)
                     drift.set_loop(sampled.denominator, sampled.noise_gain)
                     gradient[i] += sign * drift.cost(level) / (2 * step)
@@ -561,8 +588,8 @@ class _Problem:
 
     def noise_rms(self, theta):
         values = []
-        for scales, bits, drift in self.records:
-            _, sampled = self._levels(theta, scales, bits)
+        for codes, bits, drift in self.records:
+            _, sampled = self._levels(theta, codes, bits)
             values.append(drift.noise_rms(sampled.noise_gain))
         return values
 

@@ -29,9 +29,9 @@ OFFSET_LIMIT = 0.02
 WARMUP = 1024
 
 
-def simulate_opamps(parameters, inverse_gain, lag, cycles, stimulus, noise):
+def simulate_opamps(parameters, inverse_gains, lags, cycles, stimulus, noise):
     """Bits of the loop around single-pole op-amps from the fit's exact one-period maps, decided as loopsim does."""
-    sampled = trim.sample_loop(parameters, inverse_gain, lag, stimulus.cycles_per_period)
+    sampled = trim.sample_loop(parameters, inverse_gains, lags, stimulus.cycles_per_period)
     angle = 2 * np.pi * stimulus.cycles_per_period * np.arange(cycles) + stimulus.phase_rad
     held = stimulus.dc + np.asarray(noise, dtype=float)[:cycles]
     drive = (np.outer(held, sampled.held) + np.outer(stimulus.amplitude * np.cos(angle), sampled.tone[:, 0])
@@ -56,7 +56,8 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
 
     rc1 and rc2 are the RC scales at code 16. The offset and the tone's phase are drawn from
     the seed unless given. Without an op-amp gain the ideal loop of loopsim makes the bits,
-    and with one both op-amps have that gain and the pole that lags each integrator by lag_s.
+    and with one opamp1 has that gain and integrator 1 the lag lag_s at code 16, and opamp2 and
+    the other codes follow the fit's op-amp ratios.
     Each capture starts after the loop has run for a while, and the tone has the same phase
     at the first bit of both.
     """
@@ -79,7 +80,7 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
                                             frequency=stimulus.cycles_per_period, phase=start.phase_rad,
                                             noise=noise)
         else:
-            levels = simulate_opamps(parameters, 10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD,
+            levels = simulate_opamps(parameters, *trim.opamps(10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD, pair),
                                      WARMUP + bits, start, noise)
         captures.append(trim.Capture(tuple(pair), levels[WARMUP:], f"simulated capture at codes {pair}"))
     return stimulus, captures
@@ -90,9 +91,9 @@ def model_captures(rc1, rc2, delay, seed, work, gain_db=65.0, lag_s=loop.INTEGRA
                    frequency_hz=TONE_HZ):
     """Stimulus and captures of the SystemVerilog loop model with single-pole op-amps.
 
-    Both op-amps have the DC gain gain_db and the pole that gives each integrator the lag lag_s.
-    The clock has a 50% duty, so the DAC driver's delay makes up the rest of delay. The model
-    runs in work, one folder for each capture.
+    opamp1 has the DC gain gain_db and integrator 1 the lag lag_s at code 16, and opamp2 and the
+    other codes follow the fit's op-amp ratios. The clock has a 50% duty, so the DAC driver's delay
+    makes up the rest of delay. The model runs in work, one folder for each capture.
     """
     from mudlin import model
 
@@ -100,16 +101,17 @@ def model_captures(rc1, rc2, delay, seed, work, gain_db=65.0, lag_s=loop.INTEGRA
     phase = rng.uniform(0.0, 2 * np.pi)
     stimulus = trim.Stimulus(amplitude=amplitude, frequency_hz=frequency_hz, phase_rad=phase)
     dac_s = (delay - 0.5) * loop.PERIOD
-    gain = 10 ** (gain_db / 20)
-    gbw_hz = 1 / (2 * math.pi * lag_s)
     captures = []
     for pair in (trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES):
         scales = [trim.capacitor_scale(code, integrator) for integrator, code in enumerate(pair)]
+        inverse_gains, lags = trim.opamps(10 ** (-gain_db / 20), lag_s, pair)
+        gains = [1 / value for value in inverse_gains]
+        gbws = [1 / (2 * math.pi * value) for value in lags]
         nominal = model.ModelParameters.ideal(WARMUP + bits, design_delay=trim.design_delay())
         parameters = model.ModelParameters.ideal(
             WARMUP + bits, design_delay=trim.design_delay(), seed=int(seed) * 100 + pair[0],
             ugf1_hz=nominal.ugf1_hz / (rc1 * scales[0]), ugf2_hz=nominal.ugf2_hz / (rc2 * scales[1]),
-            a0_1=gain, a0_2=gain, gbw1_hz=gbw_hz, gbw2_hz=gbw_hz, offset_v=offset_v,
+            a0_1=gains[0], a0_2=gains[1], gbw1_hz=gbws[0], gbw2_hz=gbws[1], offset_v=offset_v,
             dac_rise_s=dac_s, dac_fall_s=dac_s, noise_vrms=noise_in_band, amplitude=amplitude,
             frequency_hz=frequency_hz,
             phase_rad=phase - 2 * np.pi * stimulus.cycles_per_period * WARMUP)
