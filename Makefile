@@ -44,12 +44,19 @@ rerun-stopped:
 test:
 	OPENBLAS_NUM_THREADS=1 python3 -m pytest -v tests
 
-# Tests, then sign-off of every configuration
-check: layout test
-	@for config in $(CONFIGS); do \
+# Sign-off of every configuration, with the tests running beside it
+# The tests take one core for about three minutes, so they run while the sign-off's benches
+# wait on each other, and their log is printed at the end.
+check: layout
+	@mkdir -p build
+	@OPENBLAS_NUM_THREADS=1 python3 -m pytest -v tests > build/pytest.log 2>&1 & tests=$$!; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		if ! signoff run $$config; then wait $$tests; cat build/pytest.log; exit 1; fi; \
+	done; \
+	status=0; wait $$tests || status=$$?; \
+	echo "python3 -m pytest -v tests"; cat build/pytest.log; \
+	if [ $$status -ne 0 ]; then echo "check: the tests failed" >&2; exit 1; fi
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """Model command bench: SNDR after trim."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 # Run from the project root as a plain script
@@ -22,24 +23,28 @@ def main():
 
         # Block simulations and the trim procedure on model captures
         print("model: block simulations", flush=True)
-        figures = runs.figures()
+        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
         estimate = corner.trim_from_model(runs, figures, folder)
         codes = (estimate.trim1, estimate.trim2)
 
         # Four tones at three duties, at the picked codes
-        results = []
-        for tone in TONES_HZ:
+        runs.integrators(*codes)
+
+        def record(tone, duty):
             tone_bin = spectrum.coherent_bin(tone, RECORD)
             frequency = tone_bin / (RECORD * loop.PERIOD)
-            for duty in DUTIES:
-                bits, summary = corner.model_record(
-                    runs, figures, codes, RECORD, seed=tone_bin, folder=folder / f"tone_{tone_bin}_{duty}",
-                    duty=duty, amplitude=AMPLITUDE, frequency_hz=frequency)
-                sndr = spectrum.sndr(bits, tone_bin)
-                results.append((sndr, frequency, duty))
-                print(f"model: {frequency / 1e3:.2f} kHz at {100 * duty:.0f}% duty: {sndr:.2f} dB, "
-                      f"peak x1 {summary.get('peak_x1_v', float('nan')):.3f} V, "
-                      f"peak x2 {summary.get('peak_x2_v', float('nan')):.3f} V", flush=True)
+            bits, summary = corner.model_record(
+                runs, figures, codes, RECORD, seed=tone_bin, folder=folder / f"tone_{tone_bin}_{duty}",
+                duty=duty, amplitude=AMPLITUDE, frequency_hz=frequency)
+            sndr = spectrum.sndr(bits, tone_bin)
+            print(f"model: {frequency / 1e3:.2f} kHz at {100 * duty:.0f}% duty: {sndr:.2f} dB, "
+                  f"peak x1 {summary.get('peak_x1_v', float('nan')):.3f} V, "
+                  f"peak x2 {summary.get('peak_x2_v', float('nan')):.3f} V", flush=True)
+            return sndr, frequency, duty
+
+        with ThreadPoolExecutor(corner.WORKERS) as pool:
+            jobs = [pool.submit(record, tone, duty) for tone in TONES_HZ for duty in DUTIES]
+            results = [job.result() for job in jobs]
     except (blocks.BlockError, ModelError, trim.TrimError, spectrum.SpectrumError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,7 @@ def main():
 
         # Block simulations of this corner
         print("trim: block simulations", flush=True)
-        figures = runs.figures()
+        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
 
         # Codes from two model captures
         estimate = corner.trim_from_model(runs, figures, folder)

@@ -22,7 +22,7 @@ def main():
 
         # Block simulations and the true RC scales at code 16
         print("montecarlo: block simulations", flush=True)
-        figures = runs.figures()
+        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
         target1, target2 = corner.target_ugf()
         ugf1, ugf2, _, _ = runs.integrators(trim.NOMINAL_CODE, trim.NOMINAL_CODE)
         true_rc = (target1 / ugf1, target2 / ugf2)

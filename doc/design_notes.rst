@@ -394,6 +394,13 @@ The trim procedure's only handle on the delay against the RC scales is the known
 
 On model captures with the extracted op-amps (the trim bench's captures, two seeds a corner), rc1 still comes out 2.3 to 2.8% low and rc2 1.8 to 4.0% low, and the codes picked from them leave the trimmed unity-gain frequencies 1.9 to 3.1% below target. The procedure fits one gain and one lag for both op-amps, while the extracted integrators lag 5.8 and 4.4 ns and opamp2 has only 53 dB of gain against opamp1's 67 dB, which is the likely cause. On loops whose op-amps match, a Monte Carlo over 30 seeds gave 3 sigma of at most 0.47% on rc1 and 1.5 to 2.5% on rc2. On the model with the extracted op-amps, ``make trim-montecarlo`` gave 2.7 to 3.2% on rc1 and 4.2 to 5.1% on rc2, and 9 of 90 fits left a trimmed unity-gain frequency outside ±4% (see the trim Monte Carlo document). Separate gains and lags for the two op-amps in the fit, or a higher opamp2 gain, are the next levers.
 
+Trim bias from the lag's change with the code
+---------------------------------------------
+
+The common bias of -2.3 to -2.8% on both RC scales came from the integrators' lags, not from the op-amps' unequal gains. Fits of the same tt model captures (extracted core, seeds 1 to 5) were run with parts of the op-amp model given. With every op-amp figure given, rc1 and rc2 came out within 0.4% of the truth. With integrator 1's lag held from code 16 to code 24, as the procedure did, the bias came back, and with the lag allowed to follow the code it went away, even with one gain and one lag for both op-amps. The extracted integrator 1 lags 5.79 ns at code 16 and 5.52 ns at code 24 (tt), because the op-amp's input and wiring capacitance divide its feedback less as the capacitor grows. The fit saw that change as part of the capacitance step between the captures, which is its only handle on the delay against the RC scales.
+
+The fit now lets each integrator's lag follow 1 + P/C, with P of 0.62 and 0.11 of the code-16 capacitance read from the lags at codes 16 and 24 at tt, slow and fast, and it ties opamp2's inverse gain (4.75 times) and integrator 2's lag (0.76 times) to opamp1's and integrator 1's. Refitting the 90 captures of the earlier Monte Carlo gave rc1 within -0.38 to +0.13% on average with 0.10 to 0.15% of sigma, and rc2 within -0.19 to -0.04% with 0.73 to 1.04%. The spread on rc2 was still above the 2% design target at 3 sigma, because the captures changed both capacitors by the same step and the delay trades against rc2. Moving integrator 2 from code 8 to code 31 between the captures, with integrator 1 still at 16 and 24, brought rc2's sigma from 0.75% to 0.27 to 0.39% on the Python loop with the extracted op-amps' figures (12 seeds a corner), without a refused fit at the slow and fast RC scales.
+
 Planted faults in the clean-clone CI
 ------------------------------------
 

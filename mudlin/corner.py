@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,9 @@ from mudlin.model import ModelParameters
 NMOS_MISMATCH_MV_UM = 3.9
 COMPARATOR_PAIR_AREA_UM2 = 2 * 2.0 * 0.3
 
+# Block simulations and model runs started at once by one command bench, each a single thread
+# The benches that use this end the sign-off run, when most of the machine is free.
+WORKERS = 3
 
 
 def comparator_offset_v():
@@ -61,13 +65,14 @@ class Corner:
         deck = blocks.compose(blocks.BENCHES / f"{bench}.sp", self.header, self.netlist, parameters)
         return blocks.run(deck, self.folder / "blocks", name or bench)
 
-    def figures(self):
-        """Run the op-amp, comparator, noise and swing benches."""
-        opamp1 = self._run("opamp1")
-        opamp2 = self._run("opamp2")
-        comparator = self._run("comparator")
-        noise = self._run("noise")
-        swing = self._run("swing")
+    def figures(self, code_pairs=()):
+        """Run the op-amp, comparator, noise and swing benches, and the integrators at code_pairs."""
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = {bench: pool.submit(self._run, bench) for bench in ("opamp1", "opamp2", "comparator", "noise", "swing")}
+            integrators = [pool.submit(self.integrators, *codes) for codes in code_pairs]
+            opamp1, opamp2, comparator, noise, swing = (jobs[bench].result() for bench in jobs)
+            for job in integrators:
+                job.result()
         gain1, gbw1 = blocks.need(opamp1, ["gain_db", "gbw_mhz"], "opamp1")
         gain2, gbw2 = blocks.need(opamp2, ["gain_db", "gbw_mhz"], "opamp2")
         decision, dac_delay = blocks.need(comparator, ["decision_ns", "dac_delay_ns"], "comparator")
@@ -144,7 +149,7 @@ def model_record(runs, figures, codes, cycles, seed, folder, duty=0.5, dc=0.0, a
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters.write(folder / "parameters.txt")
-    result = run_model(parameters, folder.parent / "model_work", folder / "bits.txt", folder / "summary.txt")
+    result = run_model(parameters, folder / "work", folder / "bits.txt", folder / "summary.txt")
     return result.bits[SETTLE_CYCLES:], result.summary
 
 
@@ -153,15 +158,20 @@ def trim_from_model(runs, figures, folder, seeds=(1, 2), phase_rad=0.0):
     from mudlin import trim
 
     stimulus = trim.Stimulus(phase_rad=phase_rad)
-    captures = []
-    for codes, seed in zip((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES), seeds):
+
+    def capture(codes, seed):
         print(f"corner: model capture at codes {codes[0]} and {codes[1]}", flush=True)
         bits, _ = model_record(runs, figures, codes, trim.MAX_BITS, seed,
                                Path(folder) / f"capture_{codes[0]}_{codes[1]}",
                                dc=stimulus.dc, amplitude=stimulus.amplitude,
                                frequency_hz=stimulus.frequency_hz, phase_rad=stimulus.phase_rad)
         trim.write_capture(Path(folder) / f"capture_{codes[0]}_{codes[1]}.txt", codes, bits)
-        captures.append(trim.Capture(codes, bits))
+        return trim.Capture(codes, bits)
+
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(capture, codes, seed)
+                for codes, seed in zip((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES), seeds)]
+        captures = [job.result() for job in jobs]
     estimate = trim.estimate(stimulus, captures)
     print(f"corner: trim procedure gives rc1 {estimate.rc1:.4f}, rc2 {estimate.rc2:.4f}, "
           f"delay {estimate.delay:.4f} T, codes {estimate.trim1} and {estimate.trim2}", flush=True)
