@@ -15,7 +15,7 @@ module mudlin_model (
   // Parameters, set by the testbench before configure
   integer steps, seed;
   real period_s, duty, k0, k1_prime, g1, g2, resonator;
-  real ugf1_hz, ugf2_hz, a0_1, a0_2, gbw1_hz, gbw2_hz, swing1_v, swing2_v;
+  real ideal_ugf1_hz, ideal_ugf2_hz, a0_1, a0_2, gbw1_hz, gbw2_hz, swing1_v, swing2_v;
   real offset_v, decision_s, dac_rise_s, dac_fall_s, dac_level, noise_vrms;
   real dc, amplitude, frequency_hz, phase_rad;
 
@@ -92,7 +92,7 @@ module mudlin_model (
     if (steps < 32) $fatal(1, "steps = %0d, the model needs 32 or more a period", steps);
     if (duty < 0.45 || duty > 0.55) $fatal(1, "duty = %g lies outside 0.45 to 0.55", duty);
     if (period_s <= 0.0) $fatal(1, "period_s = %g must be positive", period_s);
-    if (ugf1_hz <= 0.0 || ugf2_hz <= 0.0) $fatal(1, "unity-gain frequencies must be positive");
+    if (ideal_ugf1_hz <= 0.0 || ideal_ugf2_hz <= 0.0) $fatal(1, "unity-gain frequencies must be positive");
     if (a0_1 <= 0.0 || a0_2 <= 0.0) $fatal(1, "op-amp DC gains must be positive");
     if (gbw1_hz <= 0.0 || gbw2_hz <= 0.0) $fatal(1, "op-amp GBWs must be positive");
     if (swing1_v <= 0.0 || swing2_v <= 0.0) $fatal(1, "swings must be positive");
@@ -118,9 +118,9 @@ module mudlin_model (
     // Path weights against each integrator's input path, from the netlist's resistor ratios
     resonator_weight = resonator / g1;
     dac2_weight = k1_prime / g2;
-    discretize(2.0 * PI * ugf1_hz, 1.0 + FULL_SCALE / REFERENCE + resonator_weight * FULL_SCALE / SCALE2,
+    discretize(2.0 * PI * ideal_ugf1_hz, 1.0 + FULL_SCALE / REFERENCE + resonator_weight * FULL_SCALE / SCALE2,
                a0_1, gbw1_hz, FULL_SCALE, SCALE1, p1_vv, p1_vx, p1_xv, p1_xx, q1_v, q1_x);
-    discretize(2.0 * PI * ugf2_hz, 1.0 + dac2_weight * SCALE1 / REFERENCE,
+    discretize(2.0 * PI * ideal_ugf2_hz, 1.0 + dac2_weight * SCALE1 / REFERENCE,
                a0_2, gbw2_hz, SCALE1, SCALE2, p2_vv, p2_vx, p2_xv, p2_xx, q2_v, q2_x);
 
     // Start from the last bit +1

@@ -7,7 +7,7 @@ module mudlin_tb;
 
   string names [0:COUNT-1] = '{
     "cycles", "seed", "period_s", "steps", "duty", "k0", "k1_prime", "g1", "g2", "resonator",
-    "ugf1_hz", "ugf2_hz", "a0_1", "a0_2", "gbw1_hz", "gbw2_hz", "swing1_v", "swing2_v",
+    "ideal_ugf1_hz", "ideal_ugf2_hz", "a0_1", "a0_2", "gbw1_hz", "gbw2_hz", "swing1_v", "swing2_v",
     "offset_v", "decision_s", "dac_rise_s", "dac_fall_s", "dac_level", "noise_vrms",
     "dc", "amplitude", "frequency_hz", "phase_rad"};
   real values [0:COUNT-1];
@@ -88,8 +88,8 @@ module mudlin_tb;
     model.g1 = value_of("g1");
     model.g2 = value_of("g2");
     model.resonator = value_of("resonator");
-    model.ugf1_hz = value_of("ugf1_hz");
-    model.ugf2_hz = value_of("ugf2_hz");
+    model.ideal_ugf1_hz = value_of("ideal_ugf1_hz");
+    model.ideal_ugf2_hz = value_of("ideal_ugf2_hz");
     model.a0_1 = value_of("a0_1");
     model.a0_2 = value_of("a0_2");
     model.gbw1_hz = value_of("gbw1_hz");

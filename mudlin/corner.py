@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from mudlin import blocks, loop
+from mudlin import blocks, integrator, loop
 from mudlin.model import ModelParameters
 
 # Comparator input pair, each side two 2 um by 0.3 um halves
@@ -103,19 +103,23 @@ def model_parameters(figures, integrators, cycles, seed, duty=0.5, dc=0.0, ampli
                      phase_rad=0.0, noise=True):
     """ModelParameters from a corner's block figures and its integrators' frequencies and lags.
 
-    Each op-amp's pole is put where it gives the integrator the lag measured on the transistors,
-    because the extracted integrators lag about twice as much as the open-loop GBW alone would make
-    them. Its DC gain is the op-amp bench's, the worse of the two input common modes.
+    Each integrator's ideal unity-gain frequency and its op-amp's pole are set so that the model's
+    integrator has the unity-gain frequency and the lag at 4 MHz measured on the transistors. The
+    extracted integrators lag about twice as much as the open-loop GBW alone would make them, so
+    the pole is not the op-amp bench's GBW. The DC gain is the op-amp bench's, the worse of the two
+    input common modes.
     """
     ugf1, ugf2, lag1, lag2 = integrators
     k0, k1_prime, k2_prime = loop.eld_coefficients(design_delay())
     g2 = k2_prime / loop.G1
+    gains = (10 ** (figures.gain1_db / 20), 10 ** (figures.gain2_db / 20))
+    loads = integrator.loads(design_delay())
+    ideal1, gbw1 = integrator.from_measured(ugf1, lag1, loads[0], gains[0])
+    ideal2, gbw2 = integrator.from_measured(ugf2, lag2, loads[1], gains[1])
     parameters = ModelParameters(
         cycles=int(cycles), seed=int(seed), period_s=loop.PERIOD, steps=32, duty=duty,
         k0=k0, k1_prime=k1_prime, g1=loop.G1, g2=g2, resonator=loop.resonator_coefficient(g2),
-        ugf1_hz=ugf1, ugf2_hz=ugf2,
-        a0_1=10 ** (figures.gain1_db / 20), a0_2=10 ** (figures.gain2_db / 20),
-        gbw1_hz=1 / (2 * math.pi * lag1), gbw2_hz=1 / (2 * math.pi * lag2),
+        ideal_ugf1_hz=ideal1, ideal_ugf2_hz=ideal2, a0_1=gains[0], a0_2=gains[1], gbw1_hz=gbw1, gbw2_hz=gbw2,
         swing1_v=figures.swing1_v, swing2_v=figures.swing2_v,
         offset_v=comparator_offset_v(), decision_s=figures.decision_s,
         dac_rise_s=figures.dac_delay_s, dac_fall_s=figures.dac_delay_s, dac_level=1.0,

@@ -32,7 +32,12 @@ class ModelError(RuntimeError):
 
 @dataclass
 class ModelParameters:
-    """One model run in SI units. Swings are each integrator's largest differential output."""
+    """One model run in SI units.
+
+    ideal_ugf1_hz and ideal_ugf2_hz are each integrator's unity-gain frequency around an ideal
+    op-amp, which the op-amp's gain and pole then lower. Swings are each integrator's largest
+    differential output.
+    """
 
     cycles: int
     seed: int
@@ -44,8 +49,8 @@ class ModelParameters:
     g1: float
     g2: float
     resonator: float
-    ugf1_hz: float
-    ugf2_hz: float
+    ideal_ugf1_hz: float
+    ideal_ugf2_hz: float
     a0_1: float
     a0_2: float
     gbw1_hz: float
@@ -77,8 +82,8 @@ class ModelParameters:
         values = dict(
             cycles=cycles, seed=1, period_s=loop.PERIOD, steps=32, duty=0.5,
             k0=k0, k1_prime=k1_prime, g1=loop.G1, g2=g2, resonator=loop.resonator_coefficient(g2),
-            ugf1_hz=loop.G1 / (2 * math.pi * loop.PERIOD) * loop.SCALE1 / loop.FULL_SCALE,
-            ugf2_hz=g2 / (2 * math.pi * loop.PERIOD) * loop.SCALE2 / loop.SCALE1,
+            ideal_ugf1_hz=loop.G1 / (2 * math.pi * loop.PERIOD) * loop.SCALE1 / loop.FULL_SCALE,
+            ideal_ugf2_hz=g2 / (2 * math.pi * loop.PERIOD) * loop.SCALE2 / loop.SCALE1,
             a0_1=IDEAL_GAIN, a0_2=IDEAL_GAIN, gbw1_hz=IDEAL_GBW_HZ, gbw2_hz=IDEAL_GBW_HZ,
             swing1_v=IDEAL_SWING_V, swing2_v=IDEAL_SWING_V,
             offset_v=0.0, decision_s=0.0, dac_rise_s=0.0, dac_fall_s=0.0, dac_level=1.0,
@@ -103,7 +108,7 @@ class ModelParameters:
             (self.steps >= 32, "steps must be 32 or more a period"),
             (0.45 <= self.duty <= 0.55, "duty must lie in 0.45 to 0.55"),
             (self.period_s > 0, "period_s must be positive"),
-            (min(self.ugf1_hz, self.ugf2_hz) > 0, "unity-gain frequencies must be positive"),
+            (min(self.ideal_ugf1_hz, self.ideal_ugf2_hz) > 0, "unity-gain frequencies must be positive"),
             (min(self.a0_1, self.a0_2) > 0, "op-amp DC gains must be positive"),
             (min(self.gbw1_hz, self.gbw2_hz) > 0, "op-amp GBWs must be positive"),
             (min(self.swing1_v, self.swing2_v) > 0, "swings must be positive"),

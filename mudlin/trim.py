@@ -1,6 +1,7 @@
 """Integrator trim from two captures."""
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -13,6 +14,7 @@ from scipy.linalg import lapack
 from scipy.signal import lfilter, ss2tf
 
 from mudlin import loop, loopsim
+from mudlin.integrator import loads, rate_for_unity_gain
 
 # Integrator 2's capacitance changes nearly four times as much as integrator 1's between the
 # captures, because delay trades against rc2 and only that change breaks the tie: with codes 16
@@ -91,8 +93,9 @@ class Capture:
 class Estimate:
     """Fitted loop and the codes picked from it.
 
-    rc1 and rc2 are at code 16, delay and lag in periods, inverse_gain is 1/a0 of opamp1, lag is
-    integrator 1's at code 16, and offsets holds each capture's comparator offset in loop units.
+    rc1 and rc2 are each integrator's target unity-gain frequency over its own at code 16, op-amp
+    included. delay and lag are in periods, inverse_gain is 1/a0 of opamp1, lag is the pole of
+    integrator 1's op-amp at code 16, and offsets holds each capture's comparator offset in loop units.
     """
 
     rc1: float
@@ -131,13 +134,14 @@ def capacitor_scale(code, integrator):
 
 
 # Op-amps of the fit, from the integrator_ugf and op-amp benches on the extracted core at tt, slow
-# and fast. Each integrator's lag follows 1 + P/C, because the op-amp's input and wiring capacitance
-# P divide its feedback: from code 16 to 24 integrator 1's lag falls by 4.7 to 5.3% and integrator
-# 2's by 1.0 to 1.9%. A fit that took one lag at both codes saw that change as RC and put both RC
-# scales 2.4% low. Integrator 2 lags 0.69 to 0.84 times integrator 1 at code 16, and opamp2 has
-# 13.4 to 13.7 dB less gain than opamp1, so the fit ties both to integrator 1's.
-LAG_PARASITICS = (0.62, 0.11)
-LAG_RATIO = 0.76
+# and fast, each pole set so that the integrator shows the measured unity-gain frequency and lag.
+# Each pole follows 1 + P/C, because the op-amp's input and wiring capacitance divide its feedback:
+# from code 16 to 24 integrator 1's falls by 6.7 to 7.4% and integrator 2's by 1.5 to 2.4%. A fit
+# that took one pole at both codes saw that change as RC and put both RC scales 2.4% low.
+# Integrator 2's pole is 0.64 to 0.79 of integrator 1's at code 16, and opamp2 has 13.4 to 13.7 dB
+# less gain than opamp1, so the fit ties both to integrator 1's.
+LAG_PARASITICS = (1.16, 0.16)
+LAG_RATIO = 0.70
 INVERSE_GAIN_RATIO = 4.75
 
 
@@ -152,6 +156,24 @@ def opamps(inverse_gain, lag, codes):
     inverse_gains = (inverse_gain, INVERSE_GAIN_RATIO * inverse_gain)
     lags = (lag * lag_scale(codes[0], 0), LAG_RATIO * lag * lag_scale(codes[1], 1))
     return inverse_gains, lags
+
+
+@functools.lru_cache(maxsize=None)
+def _integrators():
+    """Each integrator's nominal rate in periods and its summing-node load."""
+    parameters = design_parameters()
+    rates = (parameters.g1 * loop.SCALE1 / loop.FULL_SCALE, parameters.g2 * loop.SCALE2 / loop.SCALE1)
+    return tuple(zip(rates, loads(design_delay())))
+
+
+def ideal_rc(rc, integrator, inverse_gain, lag):
+    """RC scale of the loop equations that gives integrator 0 or 1 with this op-amp the RC scale rc at its unity gain."""
+    rate, load = _integrators()[integrator]
+    try:
+        return rate / rate_for_unity_gain(rate / rc, load, inverse_gain, lag)
+    except ValueError:
+        raise TrimError(f"the fit reached an op-amp lag of {lag:.3f} T, with which integrator "
+                        f"{integrator + 1} can't reach its unity gain") from None
 
 
 def pick_codes(rc1, rc2):
@@ -539,9 +561,11 @@ class _Problem:
 
     def _levels(self, theta, codes, bits):
         rc1, rc2, delay, inverse_gain, lag = theta
-        parameters = replace(self.base, rc1=rc1 * capacitor_scale(codes[0], 0),
-                             rc2=rc2 * capacitor_scale(codes[1], 1), delay=delay)
-        sampled = sample_loop(parameters, *opamps(inverse_gain, lag, codes), self.stimulus.cycles_per_period)
+        inverse_gains, lags = opamps(inverse_gain, lag, codes)
+        rc = [ideal_rc(scale * capacitor_scale(code, index), index, inverse_gains[index], lags[index])
+              for index, (scale, code) in enumerate(zip((rc1, rc2), codes))]
+        parameters = replace(self.base, rc1=rc[0], rc2=rc[1], delay=delay)
+        sampled = sample_loop(parameters, inverse_gains, lags, self.stimulus.cycles_per_period)
         return comparator_input(bits, sampled, self.stimulus, self.base.k0), sampled
 
     def cost(self, theta, fresh=False):

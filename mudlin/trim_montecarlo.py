@@ -54,10 +54,10 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
                       lag_s=loop.INTEGRATOR_LAG):
     """Stimulus and captures of the loop with input noise and a comparator offset.
 
-    rc1 and rc2 are the RC scales at code 16. The offset and the tone's phase are drawn from
-    the seed unless given. Without an op-amp gain the ideal loop of loopsim makes the bits,
-    and with one opamp1 has that gain and integrator 1 the lag lag_s at code 16, and opamp2 and
-    the other codes follow the fit's op-amp ratios.
+    rc1 and rc2 are the RC scales at code 16 that each integrator shows at its unity gain. The
+    offset and the tone's phase are drawn from the seed unless given. Without an op-amp gain the
+    ideal loop of loopsim makes the bits, and with one opamp1 has that gain and a pole of lag_s
+    at code 16, and opamp2 and the other codes follow the fit's op-amp ratios.
     Each capture starts after the loop has run for a while, and the tone has the same phase
     at the first bit of both.
     """
@@ -72,16 +72,18 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
                           phase_rad=phase - 2 * np.pi * stimulus.cycles_per_period * WARMUP)
     captures = []
     for pair in codes:
-        scales = [trim.capacitor_scale(code, integrator) for integrator, code in enumerate(pair)]
-        parameters = trim.design_parameters(rc1=rc1 * scales[0], rc2=rc2 * scales[1], delay=delay, offset=offset)
+        scales = [trim.capacitor_scale(code, integrator) * rc for integrator, (code, rc) in enumerate(zip(pair, (rc1, rc2)))]
         noise = rng.normal(0.0, sigma, WARMUP + bits)
         if opamp_gain_db is None:
+            parameters = trim.design_parameters(rc1=scales[0], rc2=scales[1], delay=delay, offset=offset)
             levels, _, _ = loopsim.simulate(parameters, WARMUP + bits, dc=dc, amplitude=amplitude,
                                             frequency=stimulus.cycles_per_period, phase=start.phase_rad,
                                             noise=noise)
         else:
-            levels = simulate_opamps(parameters, *trim.opamps(10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD, pair),
-                                     WARMUP + bits, start, noise)
+            inverse_gains, lags = trim.opamps(10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD, pair)
+            ideal = [trim.ideal_rc(scales[k], k, inverse_gains[k], lags[k]) for k in range(2)]
+            parameters = trim.design_parameters(rc1=ideal[0], rc2=ideal[1], delay=delay, offset=offset)
+            levels = simulate_opamps(parameters, inverse_gains, lags, WARMUP + bits, start, noise)
         captures.append(trim.Capture(tuple(pair), levels[WARMUP:], f"simulated capture at codes {pair}"))
     return stimulus, captures
 
@@ -91,9 +93,10 @@ def model_captures(rc1, rc2, delay, seed, work, gain_db=65.0, lag_s=loop.INTEGRA
                    frequency_hz=TONE_HZ):
     """Stimulus and captures of the SystemVerilog loop model with single-pole op-amps.
 
-    opamp1 has the DC gain gain_db and integrator 1 the lag lag_s at code 16, and opamp2 and the
-    other codes follow the fit's op-amp ratios. The clock has a 50% duty, so the DAC driver's delay
-    makes up the rest of delay. The model runs in work, one folder for each capture.
+    rc1 and rc2 are the RC scales at code 16 that each integrator shows at its unity gain. opamp1
+    has the DC gain gain_db and a pole of lag_s at code 16, and opamp2 and the other codes follow
+    the fit's op-amp ratios. The clock has a 50% duty, so the DAC driver's delay makes up the rest
+    of delay. The model runs in work, one folder for each capture.
     """
     from mudlin import model
 
@@ -103,14 +106,15 @@ def model_captures(rc1, rc2, delay, seed, work, gain_db=65.0, lag_s=loop.INTEGRA
     dac_s = (delay - 0.5) * loop.PERIOD
     captures = []
     for pair in (trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES):
-        scales = [trim.capacitor_scale(code, integrator) for integrator, code in enumerate(pair)]
-        inverse_gains, lags = trim.opamps(10 ** (-gain_db / 20), lag_s, pair)
+        scales = [trim.capacitor_scale(code, integrator) * rc for integrator, (code, rc) in enumerate(zip(pair, (rc1, rc2)))]
+        inverse_gains, lags = trim.opamps(10 ** (-gain_db / 20), lag_s / loop.PERIOD, pair)
+        ideal = [trim.ideal_rc(scales[k], k, inverse_gains[k], lags[k]) for k in range(2)]
         gains = [1 / value for value in inverse_gains]
-        gbws = [1 / (2 * math.pi * value) for value in lags]
+        gbws = [1 / (2 * math.pi * value * loop.PERIOD) for value in lags]
         nominal = model.ModelParameters.ideal(WARMUP + bits, design_delay=trim.design_delay())
         parameters = model.ModelParameters.ideal(
             WARMUP + bits, design_delay=trim.design_delay(), seed=int(seed) * 100 + pair[0],
-            ugf1_hz=nominal.ugf1_hz / (rc1 * scales[0]), ugf2_hz=nominal.ugf2_hz / (rc2 * scales[1]),
+            ideal_ugf1_hz=nominal.ideal_ugf1_hz / ideal[0], ideal_ugf2_hz=nominal.ideal_ugf2_hz / ideal[1],
             a0_1=gains[0], a0_2=gains[1], gbw1_hz=gbws[0], gbw2_hz=gbws[1], offset_v=offset_v,
             dac_rise_s=dac_s, dac_fall_s=dac_s, noise_vrms=noise_in_band, amplitude=amplitude,
             frequency_hz=frequency_hz,
