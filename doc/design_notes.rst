@@ -401,6 +401,11 @@ The common bias of -2.3 to -2.8% on both RC scales came from the integrators' la
 
 The fit now lets each integrator's lag follow 1 + P/C, with P of 0.62 and 0.11 of the code-16 capacitance read from the lags at codes 16 and 24 at tt, slow and fast, and it ties opamp2's inverse gain (4.75 times) and integrator 2's lag (0.76 times) to opamp1's and integrator 1's. Refitting the 90 captures of the earlier Monte Carlo gave rc1 within -0.38 to +0.13% on average with 0.10 to 0.15% of sigma, and rc2 within -0.19 to -0.04% with 0.73 to 1.04%. The spread on rc2 was still above the 2% design target at 3 sigma, because the captures changed both capacitors by the same step and the delay trades against rc2. Moving integrator 2 from code 8 to code 31 between the captures, with integrator 1 still at 16 and 24, brought rc2's sigma from 0.75% to 0.27 to 0.39% on the Python loop with the extracted op-amps' figures (12 seeds a corner), without a refused fit at the slow and fast RC scales.
 
+Model integrators slower than the transistors
+---------------------------------------------
+
+The model took each integrator's measured unity-gain frequency as the rate of its RC and then put the op-amp's pole below it, so the pole slowed the model's integrator a second time. Its unity-gain frequency fell 7.6 to 8.8% below the transistors' on integrator 1 and 2.6% on integrator 2, and its lag at 4 MHz 9% short, at tt, slow and fast (``integrator_ugf`` bench figures put through the model's integrator equations). The trim rows did not see it, because the procedure found the same rate that the model had been given and the codes brought that rate, the measured frequency, to target. The SNDR runs did, because their integrators ran that much slow. The model now sets each integrator's op-amp-free frequency and pole so that its integrator shows exactly the measured unity-gain frequency and lag (``mudlin/integrator.py``), and the trim procedure fits the RC scales that the unity gain shows, op-amps included, which are what the trimmed rows measure. The poles are then 9 to 12% slower than the measured lags, and the fit's pole table was read again from them.
+
 Planted faults in the clean-clone CI
 ------------------------------------
 

@@ -94,8 +94,9 @@ class Estimate:
     """Fitted loop and the codes picked from it.
 
     rc1 and rc2 are each integrator's target unity-gain frequency over its own at code 16, op-amp
-    included. delay and lag are in periods, inverse_gain is 1/a0 of opamp1, lag is the pole of
-    integrator 1's op-amp at code 16, and offsets holds each capture's comparator offset in loop units.
+    included. delay, lag and lag2 are in periods, inverse_gain is 1/a0 of opamp1, lag and lag2 are
+    the poles of integrator 1's and integrator 2's op-amps at code 16, and offsets holds each
+    capture's comparator offset in loop units.
     """
 
     rc1: float
@@ -105,6 +106,7 @@ class Estimate:
     trim2: int
     inverse_gain: float
     lag: float
+    lag2: float
     offsets: tuple
     noise_in_band: float
     seconds: float
@@ -116,6 +118,10 @@ class Estimate:
     @property
     def lag_s(self):
         return self.lag * loop.PERIOD
+
+    @property
+    def lag2_s(self):
+        return self.lag2 * loop.PERIOD
 
 
 # Fixed part of each integrator's capacitance, in units of its nominal capacitance at code 16
@@ -138,8 +144,9 @@ def capacitor_scale(code, integrator):
 # Each pole follows 1 + P/C, because the op-amp's input and wiring capacitance divide its feedback:
 # from code 16 to 24 integrator 1's falls by 6.7 to 7.4% and integrator 2's by 1.5 to 2.4%. A fit
 # that took one pole at both codes saw that change as RC and put both RC scales 2.4% low.
-# Integrator 2's pole is 0.64 to 0.79 of integrator 1's at code 16, and opamp2 has 13.4 to 13.7 dB
-# less gain than opamp1, so the fit ties both to integrator 1's.
+# opamp2 has 13.4 to 13.7 dB less gain than opamp1, so the fit ties its gain to opamp1's. Integrator
+# 2's pole is 0.64 to 0.79 of integrator 1's at code 16, and tied at 0.70 it left rc2 0.6% low at
+# slow and 0.9% high at fast, so the fit takes both poles and starts from that ratio.
 LAG_PARASITICS = (1.16, 0.16)
 LAG_RATIO = 0.70
 INVERSE_GAIN_RATIO = 4.75
@@ -151,10 +158,10 @@ def lag_scale(code, integrator):
     return (1 + parasitic / capacitor_scale(code, integrator)) / (1 + parasitic)
 
 
-def opamps(inverse_gain, lag, codes):
-    """Inverse gains and lags of both integrators at a code pair, from opamp1's and integrator 1's at code 16."""
+def opamps(inverse_gain, lag1, lag2, codes):
+    """Inverse gains and lags of both integrators at a code pair, from opamp1's gain and both lags at code 16."""
     inverse_gains = (inverse_gain, INVERSE_GAIN_RATIO * inverse_gain)
-    lags = (lag * lag_scale(codes[0], 0), LAG_RATIO * lag * lag_scale(codes[1], 1))
+    lags = (lag1 * lag_scale(codes[0], 0), lag2 * lag_scale(codes[1], 1))
     return inverse_gains, lags
 
 
@@ -548,7 +555,7 @@ class _Drift:
 class _Problem:
     """Total penalty of the captures, each cut to length bits, as a function of the loop.
 
-    The loop is rc1, rc2, the delay, opamp1's inverse gain and integrator 1's lag at code 16, in periods.
+    The loop is rc1, rc2, the delay, opamp1's inverse gain and both integrators' lags at code 16, in periods.
     """
 
     def __init__(self, stimulus, captures, length, noise_sigma):
@@ -560,8 +567,8 @@ class _Problem:
             self.records.append((capture.codes, bits, _Drift(bits, noise_sigma)))
 
     def _levels(self, theta, codes, bits):
-        rc1, rc2, delay, inverse_gain, lag = theta
-        inverse_gains, lags = opamps(inverse_gain, lag, codes)
+        rc1, rc2, delay, inverse_gain, lag1, lag2 = theta
+        inverse_gains, lags = opamps(inverse_gain, lag1, lag2, codes)
         rc = [ideal_rc(scale * capacitor_scale(code, index), index, inverse_gains[index], lags[index])
               for index, (scale, code) in enumerate(zip((rc1, rc2), codes))]
         parameters = replace(self.base, rc1=rc[0], rc2=rc[1], delay=delay)
@@ -627,23 +634,24 @@ GRADIENT_STEP = 1e-6
 MAX_STEP = 5.0
 HESSIAN_STEP = 0.2
 
-# Lowest op-amp inverse gain and lag the search may reach, the lag at 0.06 ns
-FLOORS = np.array([-np.inf, -np.inf, -np.inf, 0.0, 0.1])
+# Lowest op-amp inverse gain and lags the search may reach, the lags at 0.06 ns
+FLOORS = np.array([-np.inf, -np.inf, -np.inf, 0.0, 0.1, 0.1])
 
 
 def _variables(theta):
-    rc1, rc2, delay, inverse_gain, lag = theta
-    return np.array([100 * math.log(rc1), 100 * math.log(rc2), 100 * delay, 1e4 * inverse_gain, 100 * lag])
+    rc1, rc2, delay, inverse_gain, lag1, lag2 = theta
+    return np.array([100 * math.log(rc1), 100 * math.log(rc2), 100 * delay, 1e4 * inverse_gain, 100 * lag1,
+                     100 * lag2])
 
 
 def _theta(variables):
     return np.array([math.exp(variables[0] / 100), math.exp(variables[1] / 100), variables[2] / 100,
-                     variables[3] / 1e4, variables[4] / 100])
+                     variables[3] / 1e4, variables[4] / 100, variables[5] / 100])
 
 
 def _chain(theta):
     """Change of each loop parameter per unit of its search variable."""
-    return np.array([theta[0] / 100, theta[1] / 100, 1 / 100, 1e-4, 1 / 100])
+    return np.array([theta[0] / 100, theta[1] / 100, 1 / 100, 1e-4, 1 / 100, 1 / 100])
 
 
 def _descend(problem, theta, iterations, tolerance):
@@ -727,7 +735,7 @@ def _descend(problem, theta, iterations, tolerance):
 def _coarse_starts(stimulus, captures, noise_sigma, count):
     """Best points of a coarse grid on the first bits, each fitted from rest."""
     problem = _Problem(stimulus, captures, COARSE_BITS, noise_sigma)
-    opamp = (1.0 / START_GAIN, loop.INTEGRATOR_LAG / loop.PERIOD)
+    opamp = (1.0 / START_GAIN, loop.INTEGRATOR_LAG / loop.PERIOD, LAG_RATIO * loop.INTEGRATOR_LAG / loop.PERIOD)
     grid = [(rc1, rc2, delay, *opamp) for rc1 in COARSE_RC for rc2 in COARSE_RC for delay in COARSE_DELAY]
     costs = np.array([problem.cost(point, fresh=True) for point in grid])
     order = np.argsort(costs)
@@ -776,7 +784,7 @@ def estimate(stimulus, captures, noise_in_band=NOISE_IN_BAND):
     _check_range(theta, 0.1)
     full = _Problem(stimulus, captures, MAX_BITS, sigma)
     theta, _, converged = _descend(full, theta, FULL_ITERATIONS, 0.01)
-    rc1, rc2, delay, inverse_gain, lag = (float(value) for value in theta)
+    rc1, rc2, delay, inverse_gain, lag1, lag2 = (float(value) for value in theta)
 
     # Refuse a fit that wanders, one outside the believable loop, or one that needs more noise than the loop has
     if not converged:
@@ -787,7 +795,7 @@ def estimate(stimulus, captures, noise_in_band=NOISE_IN_BAND):
         raise TrimError(f"the fit needs {noise * 1e6:.1f} uVrms of input noise in band to explain the bits, "
                         f"more than the {NOISE_LIMIT * 1e6:.0f} uVrms limit")
     trim1, trim2 = pick_codes(rc1, rc2)
-    return Estimate(rc1, rc2, delay, trim1, trim2, inverse_gain, lag, full.offsets(), noise,
+    return Estimate(rc1, rc2, delay, trim1, trim2, inverse_gain, lag1, lag2, full.offsets(), noise,
                     time.perf_counter() - started)
 
 
@@ -808,7 +816,8 @@ def main(arguments=None):
     print(f"rc2 = {result.rc2:.5f}")
     print(f"delay = {result.delay:.5f}")
     print(f"opamp_gain_db = {result.opamp_gain_db:.1f}")
-    print(f"opamp_lag_ns = {result.lag_s * 1e9:.2f}")
+    print(f"opamp1_pole_ns = {result.lag_s * 1e9:.2f}")
+    print(f"opamp2_pole_ns = {result.lag2_s * 1e9:.2f}")
     print(f"noise_uvrms = {result.noise_in_band * 1e6:.2f}")
     print(f"fit_s = {result.seconds:.1f}")
     return 0

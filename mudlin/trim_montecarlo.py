@@ -80,7 +80,8 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
                                             frequency=stimulus.cycles_per_period, phase=start.phase_rad,
                                             noise=noise)
         else:
-            inverse_gains, lags = trim.opamps(10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD, pair)
+            inverse_gains, lags = trim.opamps(10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD,
+                                              trim.LAG_RATIO * lag_s / loop.PERIOD, pair)
             ideal = [trim.ideal_rc(scales[k], k, inverse_gains[k], lags[k]) for k in range(2)]
             parameters = trim.design_parameters(rc1=ideal[0], rc2=ideal[1], delay=delay, offset=offset)
             levels = simulate_opamps(parameters, inverse_gains, lags, WARMUP + bits, start, noise)
@@ -107,7 +108,8 @@ def model_captures(rc1, rc2, delay, seed, work, gain_db=65.0, lag_s=loop.INTEGRA
     captures = []
     for pair in (trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES):
         scales = [trim.capacitor_scale(code, integrator) * rc for integrator, (code, rc) in enumerate(zip(pair, (rc1, rc2)))]
-        inverse_gains, lags = trim.opamps(10 ** (-gain_db / 20), lag_s / loop.PERIOD, pair)
+        inverse_gains, lags = trim.opamps(10 ** (-gain_db / 20), lag_s / loop.PERIOD, trim.LAG_RATIO * lag_s / loop.PERIOD,
+                                          pair)
         ideal = [trim.ideal_rc(scales[k], k, inverse_gains[k], lags[k]) for k in range(2)]
         gains = [1 / value for value in inverse_gains]
         gbws = [1 / (2 * math.pi * value * loop.PERIOD) for value in lags]
