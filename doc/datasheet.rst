@@ -107,16 +107,16 @@ You pick the codes with the trim procedure, ``python3 -m mudlin.trim STIMULUS CA
      - TRIM1, TRIM2
      - Integrator 1, 2 unity-gain frequency after trim
    * - tt
-     - 14, 16
-     - -3.12%, -2.15%
+     - 13, 15
+     - -1.18%, -0.19%
    * - slow
      - 5, 7
      - -1.91%, -0.83%
    * - fast
-     - 25, 28
-     - -3.03%, -3.51%
+     - 23, 25
+     - +0.18%, +1.31%
 
-The codes come from model captures with each corner's block simulations, and the frequencies from the extracted core at those codes (trim bench, ``signoff sim signoff/mudlin.toml trim``).
+The codes come from model captures with each corner's block simulations, and the frequencies from the extracted integrator 1 and the schematic integrator 2 at those codes (trim bench, ``signoff sim signoff/mudlin.toml trim`` at commit 357e97a). Over 30 seeds of model captures a corner, the procedure's RC estimates stay within 0.7% (integrator 1) and 1.5% (integrator 2) of the truth at 3 sigma, and every code pair it picks leaves both unity-gain frequencies within ±2% (``make trim-montecarlo``).
 
 Whole-modulator waveform
 ------------------------

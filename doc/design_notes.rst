@@ -399,12 +399,16 @@ Trim bias from the lag's change with the code
 
 The common bias of -2.3 to -2.8% on both RC scales came from the integrators' lags, not from the op-amps' unequal gains. Fits of the same tt model captures (extracted core, seeds 1 to 5) were run with parts of the op-amp model given. With every op-amp figure given, rc1 and rc2 came out within 0.4% of the truth. With integrator 1's lag held from code 16 to code 24, as the procedure did, the bias came back, and with the lag allowed to follow the code it went away, even with one gain and one lag for both op-amps. The extracted integrator 1 lags 5.79 ns at code 16 and 5.52 ns at code 24 (tt), because the op-amp's input and wiring capacitance divide its feedback less as the capacitor grows. The fit saw that change as part of the capacitance step between the captures, which is its only handle on the delay against the RC scales.
 
-The fit now lets each integrator's lag follow 1 + P/C, with P of 0.62 and 0.11 of the code-16 capacitance read from the lags at codes 16 and 24 at tt, slow and fast, and it ties opamp2's inverse gain (4.75 times) and integrator 2's lag (0.76 times) to opamp1's and integrator 1's. Refitting the 90 captures of the earlier Monte Carlo gave rc1 within -0.38 to +0.13% on average with 0.10 to 0.15% of sigma, and rc2 within -0.19 to -0.04% with 0.73 to 1.04%. The spread on rc2 was still above the 2% design target at 3 sigma, because the captures changed both capacitors by the same step and the delay trades against rc2. Moving integrator 2 from code 8 to code 31 between the captures, with integrator 1 still at 16 and 24, brought rc2's sigma from 0.75% to 0.27 to 0.39% on the Python loop with the extracted op-amps' figures (12 seeds a corner), without a refused fit at the slow and fast RC scales.
+The fit now lets each integrator's lag follow 1 + P/C, with P of 0.62 and 0.11 of the code-16 capacitance read from the lags at codes 16 and 24 at tt, slow and fast, and it ties opamp2's inverse gain (4.75 times) and integrator 2's lag (0.76 times) to opamp1's and integrator 1's. Refitting the 90 captures of the earlier Monte Carlo gave rc1 within -0.38 to +0.13% on average with 0.10 to 0.15% of sigma, and rc2 within -0.19 to -0.04% with 0.73 to 1.04%. The spread on rc2 was still above the 2% design target at 3 sigma, because the captures changed both capacitors by the same step and the delay trades against rc2. Moving integrator 2 from code 8 to code 31 between the captures, with integrator 1 still at 16 and 24, brought rc2's sigma from 0.75% to 0.27 to 0.39% on the Python loop with the extracted op-amps' figures (12 seeds a corner), without a refused fit at the slow and fast RC scales. With integrator 2's pole tied to integrator 1's at 0.70, the model Monte Carlo then left rc2 0.58% low at slow and 0.92% high at fast on average, where the true ratio is 0.79 and 0.64, so the fit now takes both poles. ``make trim-montecarlo`` at commit 357e97a gave at most 0.68% on rc1 and 1.44% on rc2 at 3 sigma, and every picked code pair within ±2% (see the trim Monte Carlo document).
+
+The crossed-bits fault of trim_bank1 (gate lines of bits 0 and 2 swapped) went uncaught with the new procedure. The codes that it picks from the CI captures, 13, 5 and 23 for integrator 1 at tt, slow and fast, set both bits, and then the swap changes nothing. A trim bench run on a patched copy gave -1.18, -1.91 and +0.18%, all within the limit. That fault stays in as a listed miss, and a second slip of the same bank is caught: the floor plan gives bit 2's column to bit 1, so bit 1 switches six units and bit 2 none, which put integrator 1 at +7.47% at tt and +11.41% at slow (patched copy, trim bench).
 
 Model integrators slower than the transistors
 ---------------------------------------------
 
 The model took each integrator's measured unity-gain frequency as the rate of its RC and then put the op-amp's pole below it, so the pole slowed the model's integrator a second time. Its unity-gain frequency fell 7.6 to 8.8% below the transistors' on integrator 1 and 2.6% on integrator 2, and its lag at 4 MHz 9% short, at tt, slow and fast (``integrator_ugf`` bench figures put through the model's integrator equations). The trim rows did not see it, because the procedure found the same rate that the model had been given and the codes brought that rate, the measured frequency, to target. The SNDR runs did, because their integrators ran that much slow. The model now sets each integrator's op-amp-free frequency and pole so that its integrator shows exactly the measured unity-gain frequency and lag (``mudlin/integrator.py``), and the trim procedure fits the RC scales that the unity gain shows, op-amps included, which are what the trimmed rows measure. The poles are then 9 to 12% slower than the measured lags, and the fit's pole table was read again from them.
+
+With the integrators at their measured speed and the codes picked on the unity-gain RC scales, the model bench gave 72.69, 71.97 and 71.90 dB at tt, slow and fast (commit 357e97a), against 71.54, 71.74 and 71.19 dB before.
 
 Planted faults in the clean-clone CI
 ------------------------------------

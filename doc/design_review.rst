@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - The trim capture can't tell loop delay from RC error. A part at 0.65 T with nominal RC gives the pulse response 1.876, 2.95, 3.95, which a loop at 0.60 T with RC1 = 0.976 and RC2 = 0.926 also gives, scaled by 1.106. A procedure that assumes 0.60 T then leaves integrator 2 about 7% low.
      - serious
      - The trim procedure must take captures at two known codes, fit the delay together with both RC scales, use no corner parameter, and be tested with a delay offset of 3 ns.
-     - ``tests/test_loop.py`` reproduces the sequence. ``mudlin/trim.py`` fits both RC scales, the delay and the op-amps from captures at codes 16 and 24, using the drawn banks' code tables, and ``tests/test_trim.py`` checks it with a 3 ns late delay and a 55% duty clock. The ``integrator1_ugf_trimmed`` and ``integrator2_ugf_trimmed`` rows at every corner.
+     - ``tests/test_loop.py`` reproduces the sequence. ``mudlin/trim.py`` fits both RC scales, the delay and the op-amps from captures at codes 16 and 8 and then 24 and 31, using the drawn banks' code tables and the poles' change with the code, and ``tests/test_trim.py`` checks it with a 3 ns late delay and a 55% duty clock. The ``integrator1_ugf_trimmed`` and ``integrator2_ugf_trimmed`` rows at every corner.
    * - R2
      - The op-amp rows were measured at one common mode. At ss, -40 C and 1.08 V a virtual ground of 0.50 V leaves about 0.17 V for the tail.
      - serious
@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - L2
      - Two captures of 8,192 bits bound any estimator to 1.0 to 1.45% at one sigma on each RC scale, so a few percent of parts would miss the 4% row.
      - serious
-     - Captures of 65,536 bits with a -12 dBFS tone at 100 kHz, which gave the lowest spread of the stimuli tried. Over 30 seeds on loops whose op-amps match, 3 sigma was at most 0.47% on rc1 and 1.5 to 2.5% on rc2. On model captures with the extracted op-amps, 30 seeds a corner gave 2.69 to 3.20% on rc1 and 4.19 to 5.08% on rc2 at 3 sigma, from a common bias of -2.3 to -2.8%, and 9 of the 90 fits left a trimmed unity-gain frequency outside ±4% (``trim_estimate`` and ``trim_yield`` in ``signoff/pending``). The CI rows, with one seed pair, hold at -3.5 to -0.8%.
+     - Captures of 65,536 bits with a -12 dBFS tone at 100 kHz, which gave the lowest spread of the stimuli tried, and integrator 2 moved from code 8 to code 31 between them, four times integrator 1's step. The fit lets each op-amp pole follow the code. On model captures with the extracted op-amps, 30 seeds a corner gave at most 0.68% on rc1 and 1.44% on rc2 at 3 sigma, and every picked code pair left both unity-gain frequencies within ±2% (commit 357e97a). An earlier fit that held each pole from one code to the other gave 2.7 to 3.2% and 4.2 to 5.1% from a common bias of -2.3 to -2.8% (design notes).
      - ``make trim-montecarlo`` (30 seeds a corner on the model), ``tests/test_trim.py``, the two trimmed rows.
    * - L4
      - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.

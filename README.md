@@ -32,9 +32,10 @@ The core (opamp1, network1 and a trim bank on each side) and the comparator are 
 | the same at ff, 85 C, 1.08 V, worst of common modes 0.5 to 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
 | power (mW) | 1.6 | 0.849 | | | extracted, the tt modulator run above |
 | whole-modulator analysis time at tt (s) | 300 (plan budget) | 557 | | | extracted, the same run with six runs at once; listed in `signoff/pending` |
-| integrator 1 unity-gain frequency after trim, against target (%) | ±4 | -3.12 (code 14) | -1.91 (code 5) | -3.03 (code 25) | extracted core at the codes that the trim procedure picks from two model captures, `signoff sim signoff/mudlin.toml trim model` |
-| integrator 2 unity-gain frequency after trim, against target (%) | ±4 | -2.15 (code 16) | -0.83 (code 7) | -3.51 (code 28) | schematic integrator 2 at the picked codes, the same run; the clean-clone CI of a9c1b71 gave the same figures |
-| SNDR after trim, worst of four tones at 45, 50 and 55% duty, -6 dBFS (dB) | 70 (stretch 74) | 71.54 (24.9 kHz, 45%) | 71.74 (7.3 kHz, 45%) | 71.19 (7.3 kHz, 45%) | model, with parameters from block simulations of the extracted core at that corner and noise from .noise, the same run |
+| integrator 1 unity-gain frequency after trim, against target (%) | ±4 | -1.18 (code 13) | -1.91 (code 5) | +0.18 (code 23) | extracted core at the codes that the trim procedure picks from two model captures, `signoff sim signoff/mudlin.toml trim` at commit 357e97a (tt, slow and fast together) |
+| integrator 2 unity-gain frequency after trim, against target (%) | ±4 | -0.19 (code 15) | -0.83 (code 7) | +1.31 (code 25) | schematic integrator 2 at the picked codes, the same run |
+| SNDR after trim, worst of four tones at 45, 50 and 55% duty, -6 dBFS (dB) | 70 (stretch 74) | 72.69 (24.9 kHz, 45%) | 71.97 (63.0 kHz, 55%) | 71.90 (24.9 kHz, 50%) | model, with parameters from block simulations of the extracted core at that corner and noise from .noise, `signoff sim signoff/mudlin.toml model` at commit 357e97a |
+| trim RC estimate over 30 seeds of model captures, 3 sigma (%) | 2 (design target) | 0.38 (rc1), 1.13 (rc2) | 0.68, 0.89 | 0.57, 1.44 | model captures, `make trim-montecarlo` at commit 357e97a, every picked code within ±2% (trim Monte Carlo document) |
 | trim bank leakage offset at code 0 (mV) | | | | 0.000 | extracted, `signoff sim signoff/mudlin.toml trim_leakage --corner fast --samples 0` (0.005 worst of 10 mismatch samples, hand run) |
 
 CI judges every locked row of `signoff/mudlin.toml` on these netlists and prints the figures in its log (`build/signoff/mudlin/spec/values.csv`). `doc/crossings.rst` holds every crossing run. The model agreement row is not built yet. Every open item is listed in `signoff/pending`, which CI prints.
