@@ -6,28 +6,21 @@ BENCH ?= modulator
 
 LAYOUT_PYTHON ?= python3
 
-.PHONY: all modulator bench layout merged pictures crossings trim-montecarlo rerun-stopped test check clean
+.PHONY: all modulator bench layout pictures crossings trim-montecarlo rerun-stopped test check clean
 
 all: modulator
 
 # Whole modulator at typical
-modulator: merged
+modulator:
 	signoff sim signoff/mudlin.toml modulator --corner tt
 
 # One bench at one corner
-bench: merged
+bench:
 	signoff sim signoff/mudlin.toml $(BENCH) --corner $(CORNER)
 
 # Drawn cells into build/layout
 layout:
 	$(LAYOUT_PYTHON) layout/mudlin_layout.py build/layout
-
-# Drawn cells as signoff extracts them, with parallel fingers merged for the models configuration
-# Magic makes each finger a device, and the merged netlists take about a third of the device
-# evaluations out of the whole-modulator runs.
-merged: layout
-	signoff extract signoff/mudlin.toml opamp1 trim_bank1 comparator
-	python3 -m mudlin.fingers build/extracted build/merged opamp1 trim_bank1 comparator
 
 # Layout pictures for the documentation
 pictures: layout
@@ -54,7 +47,7 @@ test:
 # Sign-off of every configuration, with the tests running beside it
 # The tests take one core for about three minutes, so they run while the sign-off's benches
 # wait on each other, and their log is printed at the end.
-check: merged
+check: layout
 	@mkdir -p build
 	@OPENBLAS_NUM_THREADS=1 python3 -m pytest -v tests > build/pytest.log 2>&1 & tests=$$!; \
 	for config in $(CONFIGS); do \
