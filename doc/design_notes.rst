@@ -410,7 +410,16 @@ The model took each integrator's measured unity-gain frequency as the rate of it
 
 With the integrators at their measured speed and the codes picked on the unity-gain RC scales, the model bench gave 72.69, 71.97 and 71.90 dB at tt, slow and fast (commit 357e97a), against 71.54, 71.74 and 71.19 dB before.
 
+Merged fingers for the whole-modulator runs
+-------------------------------------------
+
+Magic makes every finger a device, so the extracted opamp1 carries 121 PSP instances against 24 in its schematic, and device evaluation is most of a whole-modulator run. Commit 26d0355 gave the models configuration its own netlists of opamp1, trim_bank1 and the comparator, made from signoff's extraction by dropping the devices whose four terminals share one net and merging fingers that share model, length, gate, bulk and the pair of source and drain nets into one device with the summed width, areas and perimeters and ng set to the count, every wiring capacitor kept. The tally fell from 121 to 24 devices on opamp1 (4 dummies), from 34 to 25 on trim_bank1 and from 34 to 27 on the comparator (2 dummies), and a modulator deck from 373 to 251 PSP instances.
+
+On the merged opamp1 the opamp1 bench at tt gave 66.68 dB, 70.4 MHz, 62.0 degrees and 67.4 degrees of CMFB margin, against 66.68 dB, 68.2 MHz, 62.5 and 65.6 degrees finger by finger, and the noise bench 9.56 µVrms on both. The fifteen modulator decks took 403 to 455 s of analysis with six at once (``signoff sim signoff/mudlin.toml modulator -j 6``), against 431 to 509 s with eight at once finger by finger in the clean-clone CI of a9c1b71, so the gain was about 10%. One deck stopped: fast with a 0.7 V common mode, with a timestep too small at 0.635 µs, in the first step after a rising clock edge. Any one of the three cells put back finger by finger let that deck run past the stop, as every change to the trajectory has done before. The finger-by-finger netlists finished all fifteen decks in two clean-clone CI runs, so the merge was taken back (commit 63df2f7) and CI time is cut elsewhere. Its tally stands as the record of the attempt.
+
 Planted faults in the clean-clone CI
 ------------------------------------
 
-The clean-clone CI of a9c1b71 failed its faults check twice. The trim fault's ``make layout`` died because both faults' builds ran at once and the PDK's PCell loader writes and deletes fixed file names in the temporary folder, so one build deleted the other's file. The layout script now gives the loader a temporary folder of its own, and two builds started together both finished (hand run). The Miller-cap fault's opamp1 bench at slow failed gmin and source stepping on the patched, extracted op-amp, fell into a transient operating point and ran past the 30-minute time-out, which voids the row at every corner, although tt and fast gave failing margins. That case is listed in ``signoff/pending`` and is not mended yet. Neither change was put through a second CI run.
+The clean-clone CI of a9c1b71 failed its faults check twice. The trim fault's ``make layout`` died because both faults' builds ran at once and the PDK's PCell loader writes and deletes fixed file names in the temporary folder, so one build deleted the other's file. The layout script now gives the loader a temporary folder of its own, and two builds started together both finished (hand run). The Miller-cap fault's opamp1 bench at slow failed gmin and source stepping on the patched, extracted op-amp, fell into a transient operating point and ran past the 30-minute time-out, which voids the row at every corner, although tt and fast gave failing margins. That case was listed in ``signoff/pending``.
+
+The opamp1 bench's direct Newton solve did not converge at slow even on the sound op-amp. With only the fixture's six nodesets, the bias block and both op-amps cycled for all 1000 iterations (the bias block's kick node swung between 0.78 and 1.47 V against a solution of 7 mV), and dynamic gmin stepping then found the point by a narrow path that the patched netlist, whose devices and nodes are numbered differently, missed. About 5% of cold solves failed under small shifts of supply and temperature, and the bench makes 24 solves a run. Nodesets on the bias block's and both op-amps' inner nets, written in vdd and vcm and within about 0.1 V of the solution at every corner and supply, now let every solve converge directly, and the transient operating point is switched off, because it cannot settle the servo inductors and only ran into the time-out. The sound op-amp's figures are unchanged at tt, slow and fast at both supplies, and the patched op-amp gives phase margins of -31.4, -28.6 and -33.5 degrees from the CI's run folders, in 6 to 21 s each.
