@@ -61,6 +61,19 @@ LSV2N sv2n s2n 1e12
 * With the extracted core, the operating point at slow and code 31 failed both gmin and source stepping.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={0.8*vcm+0.1} v(sumn)={0.8*vcm+0.1} v(x2p)={vdd/2} v(x2n)={vdd/2}
 
+* Start the bias block and both op-amps near their solution
+* With only the six nodesets above, direct Newton cycled without converging at slow and gmin stepping
+* found the point by a narrow path. These hold within about 0.1 V at every corner and supply.
+.nodeset v(ref1)=0.33 v(yp)={vdd/2} v(yn)={vdd/2} v(s2p)={vdd/2-0.03} v(s2n)={vdd/2-0.03}
+.nodeset v(ib1)=0.3 v(ib2)=0.3 v(xbias.pdiode)={vdd-0.51} v(xbias.ncas)=0.69 v(xbias.nbias)=0.35
++ v(xbias.mid)=0.34 v(xbias.source)=0.07 v(xbias.kick)=0
+.nodeset v(xamp1.xp)={vdd-0.45} v(xamp1.xn)={vdd-0.45} v(xamp1.zp)={vdd-0.45} v(xamp1.zn)={vdd-0.45}
++ v(xamp1.pb)={vdd-0.56} v(xamp1.cmc)={vdd-0.58} v(xamp1.cd)={vdd-0.6} v(xamp1.ct)={vdd/2-0.32}
++ v(xamp1.ref)={vdd/2} v(xamp1.tail)={0.8*vcm-0.17} v(xamp1.gr)={0.6*vcm+0.47} v(xamp1.rt)={0.5*vcm+0.02}
+.nodeset v(xamp2.xp)={vdd-0.5} v(xamp2.xn)={vdd-0.5} v(xamp2.zp)={vdd-0.5} v(xamp2.zn)={vdd-0.5}
++ v(xamp2.pb)={vdd-0.71} v(xamp2.cmc)={vdd-0.59} v(xamp2.cd)={vdd-0.58} v(xamp2.ct)={vdd/2-0.34}
++ v(xamp2.tail)={vdd/2-0.33} v(xamp2.ref)={vdd/2}
+
 * Allow 1000 Newton iterations for the operating point
 * With the extracted network1, the noise bench's operating point failed gmin and source stepping at slow
 * and at ss with bcs passives, -40 C and 1.08 V under the default limit of 100.

@@ -21,6 +21,9 @@ XAMP1 vdd 0 sumn sump outp outn ib1 cm1 cm1 opamp1
 XAMP2 vdd 0 s2n s2p x2p x2n ib2 cm2 cm2 opamp2
 
 .control
+* Skip the transient operating point, which cannot settle the servo inductors
+optran 1 1 1 0 0 0
+
 let worst_noise = 0
 let failures = 0
 

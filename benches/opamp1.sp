@@ -30,19 +30,8 @@ ICM 0 cmg1 DC 0 AC 0
 * opamp2 closed
 XAMP2 vdd 0 s2n s2p x2p x2n ib2 cm2 cm2 opamp2
 
-* Start the operating point near its solution
-* These nodesets let direct Newton converge at every corner. With the fixture's six alone it failed at slow,
-* where gmin stepping then found the point only by chance, and not at all with opamp1's Miller capacitors cut.
+* Start the broken loops near their solution
 .nodeset v(aop)={vdd/2} v(aon)={vdd/2} v(cmg1)={vdd/2} v(cms1)={vdd/2} v(cm2)={vdd/2}
-+ v(yp)={vdd/2} v(yn)={vdd/2} v(s2p)={vdd/2-0.03} v(s2n)={vdd/2-0.03} v(ref1)=0.33
-.nodeset v(ib1)=0.3 v(ib2)=0.3 v(xbias.pdiode)={vdd-0.51} v(xbias.ncas)=0.69 v(xbias.nbias)=0.35
-+ v(xbias.mid)=0.34 v(xbias.source)=0.07 v(xbias.kick)=0
-.nodeset v(xamp1.xp)={vdd-0.45} v(xamp1.xn)={vdd-0.45} v(xamp1.zp)={vdd-0.45} v(xamp1.zn)={vdd-0.45}
-+ v(xamp1.pb)={vdd-0.56} v(xamp1.cmc)={vdd-0.58} v(xamp1.cd)={vdd-0.6} v(xamp1.ct)={vdd/2-0.32}
-+ v(xamp1.ref)={vdd/2} v(xamp1.tail)={0.8*vcm-0.17} v(xamp1.gr)={0.6*vcm+0.47} v(xamp1.rt)={0.5*vcm+0.02}
-.nodeset v(xamp2.xp)={vdd-0.5} v(xamp2.xn)={vdd-0.5} v(xamp2.zp)={vdd-0.5} v(xamp2.zn)={vdd-0.5}
-+ v(xamp2.pb)={vdd-0.71} v(xamp2.cmc)={vdd-0.59} v(xamp2.cd)={vdd-0.58} v(xamp2.ct)={vdd/2-0.34}
-+ v(xamp2.tail)={vdd/2-0.33} v(xamp2.ref)={vdd/2}
 
 .save v(vdd) v(aop) v(aon) v(outp) v(outn) v(sump) v(sumn) i(vip) i(vin) v(cmg1) v(cms1) i(vcm)
 

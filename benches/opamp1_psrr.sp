@@ -24,6 +24,9 @@ XAMP2 vdd 0 s2n s2p x2p x2n ib2 cm2 cm2 opamp2
 .save v(outp) v(outn)
 
 .control
+* Skip the transient operating point, which cannot settle the servo inductors
+optran 1 1 1 0 0 0
+
 let worst_psrr = 1e9
 let failures = 0
 

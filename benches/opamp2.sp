@@ -29,18 +29,8 @@ IIN 0 x2n DC 0 AC 0 180
 VCM cmg2 cms2 DC 0 AC 0
 ICM 0 cmg2 DC 0 AC 0
 
-* Start the operating point near its solution
-* As in the opamp1 bench, these let direct Newton converge, where every solve took gmin stepping.
+* Start the broken loops near their solution
 .nodeset v(a2p)={vdd/2} v(a2n)={vdd/2} v(cmg2)={vdd/2} v(cms2)={vdd/2} v(cm1)={vdd/2}
-+ v(yp)={vdd/2} v(yn)={vdd/2} v(s2p)={vdd/2-0.03} v(s2n)={vdd/2-0.03} v(ref1)=0.33
-.nodeset v(ib1)=0.3 v(ib2)=0.3 v(xbias.pdiode)={vdd-0.51} v(xbias.ncas)=0.69 v(xbias.nbias)=0.35
-+ v(xbias.mid)=0.34 v(xbias.source)=0.07 v(xbias.kick)=0
-.nodeset v(xamp1.xp)={vdd-0.45} v(xamp1.xn)={vdd-0.45} v(xamp1.zp)={vdd-0.45} v(xamp1.zn)={vdd-0.45}
-+ v(xamp1.pb)={vdd-0.56} v(xamp1.cmc)={vdd-0.58} v(xamp1.cd)={vdd-0.6} v(xamp1.ct)={vdd/2-0.32}
-+ v(xamp1.ref)={vdd/2} v(xamp1.tail)={0.8*vcm-0.17} v(xamp1.gr)={0.6*vcm+0.47} v(xamp1.rt)={0.5*vcm+0.02}
-.nodeset v(xamp2.xp)={vdd-0.5} v(xamp2.xn)={vdd-0.5} v(xamp2.zp)={vdd-0.5} v(xamp2.zn)={vdd-0.5}
-+ v(xamp2.pb)={vdd-0.71} v(xamp2.cmc)={vdd-0.59} v(xamp2.cd)={vdd-0.58} v(xamp2.ct)={vdd/2-0.34}
-+ v(xamp2.tail)={vdd/2-0.33} v(xamp2.ref)={vdd/2}
 
 .save v(a2p) v(a2n) v(x2p) v(x2n) v(s2p) v(s2n) i(vip) i(vin) v(cmg2) v(cms2) i(vcm)
 
