@@ -27,14 +27,14 @@ The core (opamp1, network1 and a trim bank on each side) and the comparator are 
 | input-referred noise, 10 Hz to 125 kHz, estimated from .noise (µVrms) | 20 | 9.56 | 8.62 | 10.32 | extracted, clean-clone CI run of a5448fa |
 | comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
 | comparator decision in the feedback chain (ns) | 20 at slow | | 3.55 | | extracted comparator, comparator bench |
-| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.059 (-0.053 at 0.5 V, -0.065 at 0.7 V) | -0.049 at 0.5 V, -0.055 at 0.7 V | -0.072 at 0.5 V, -0.090 at 0.7 V | extracted, `signoff sim signoff/mudlin.toml modulator` of the final netlists and the clean-clone CI of a9c1b71, same figures (all fifteen decks finished) |
+| bitstream mean error at +0.25 FS, untrimmed (% FS) | ±1.5 | -0.059 (-0.053 at 0.5 V, -0.065 at 0.7 V) | -0.049 at 0.5 V, -0.055 at 0.7 V | -0.072 at 0.5 V, -0.090 at 0.7 V | extracted, `signoff sim signoff/mudlin.toml modulator` of the final netlists and the clean-clone CIs of a9c1b71 and 1c723b0, same figures (all fifteen decks finished) |
 | the same, worst of 8 mismatch samples at tt (% FS) | ±1.5 | -0.191 (sample 2), range -0.191 to +0.154 | | | extracted, the same run |
 | the same at ff, 85 C, 1.08 V, worst of common modes 0.5 to 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
 | power (mW) | 1.6 | 0.849 | | | extracted, the tt modulator run above |
-| whole-modulator analysis time at tt (s) | 300 (plan budget) | 557 | | | extracted, the same run with six runs at once; listed in `signoff/pending` |
-| integrator 1 unity-gain frequency after trim, against target (%) | ±4 | -1.18 (code 13) | -1.91 (code 5) | +0.18 (code 23) | extracted core at the codes that the trim procedure picks from two model captures, `signoff sim signoff/mudlin.toml trim` at commit 357e97a (tt, slow and fast together) |
+| whole-modulator analysis time at tt (s) | 300 (plan budget) | 557 | | | extracted, the same run with six runs at once (594 to 755 s over the fifteen decks in the clean-clone CI of 1c723b0, eight at once beside the tests); listed in `signoff/pending` |
+| integrator 1 unity-gain frequency after trim, against target (%) | ±4 | -1.18 (code 13) | -1.91 (code 5) | +0.18 (code 23) | extracted core at the codes that the trim procedure picks from two model captures, `signoff sim signoff/mudlin.toml trim` at commit 357e97a (tt, slow and fast together) and the clean-clone CI of 1c723b0, same figures |
 | integrator 2 unity-gain frequency after trim, against target (%) | ±4 | -0.19 (code 15) | -0.83 (code 7) | +1.31 (code 25) | schematic integrator 2 at the picked codes, the same run |
-| SNDR after trim, worst of four tones at 45, 50 and 55% duty, -6 dBFS (dB) | 70 (stretch 74) | 72.69 (24.9 kHz, 45%) | 71.97 (63.0 kHz, 55%) | 71.90 (24.9 kHz, 50%) | model, with parameters from block simulations of the extracted core at that corner and noise from .noise, `signoff sim signoff/mudlin.toml model` at commit 357e97a |
+| SNDR after trim, worst of four tones at 45, 50 and 55% duty, -6 dBFS (dB) | 70 (stretch 74) | 72.69 (24.9 kHz, 45%) | 71.97 (63.0 kHz, 55%) | 71.90 (24.9 kHz, 50%) | model, with parameters from block simulations of the extracted core at that corner and noise from .noise, `signoff sim signoff/mudlin.toml model` at commit 357e97a and the clean-clone CI of 1c723b0, same figures |
 | trim RC estimate over 30 seeds of model captures, 3 sigma (%) | 2 (design target) | 0.38 (rc1), 1.13 (rc2) | 0.68, 0.89 | 0.57, 1.44 | model captures, `make trim-montecarlo` at commit 357e97a, every picked code within ±2% (trim Monte Carlo document) |
 | trim bank leakage offset at code 0 (mV) | | | | 0.000 | extracted, `signoff sim signoff/mudlin.toml trim_leakage --corner fast --samples 0` (0.005 worst of 10 mismatch samples, hand run) |
 
