@@ -130,7 +130,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - L4
      - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.
      - serious
-     - Partly repaired. The tests run beside the sign-off, the trim and model benches run their block simulations and model records three at a time, and the op-amp, PSRR and noise benches converge directly instead of through gmin stepping (the Miller-cap fault no longer runs into the 30-minute time-out). The clean-clone CI of 1c723b0 took 1854 s, before the last of these, and the fifteen modulator transients took 594 to 755 s each with eight at once, most of the CPU time. Merged fingers gained about 10% on them and moved a timestep stop into one deck, so they were taken back (design notes).
+     - Partly repaired. The tests run beside the sign-off, the trim and model benches run their block simulations and model records three at a time, and the op-amp, PSRR and noise benches converge directly instead of through gmin stepping (the Miller-cap fault no longer runs into the 30-minute time-out). The clean-clone CI of 1c723b0 took 1854 s, before the last of these, with the fifteen modulator transients at 594 to 755 s each with eight at once, most of the CPU time. The clean-clone CI of 2839c7e took 1505 s and 176 CPU-minutes, with the same transients at 517 to 593 s, so the host's load moves the wall time by several minutes. Merged fingers gained about 10% on them and moved a timestep stop into one deck, so they were taken back (design notes).
      - CI wall time printed by ``.ci/run``. ``modulator_time`` in ``signoff/pending``.
    * - D1
      - Five of the fifteen extracted-core modulator decks stopped with a timestep too small in the first step after a rising clock edge, the same five at the same times in two CI runs.

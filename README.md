@@ -52,7 +52,7 @@ You need ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the package
 | `make layout` | draws opamp1, network1, trim_bank1, the comparator and the integrator1 placement into `build/layout/` |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and passive ranges and writes `doc/crossings.rst` |
 
-CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items and its own wall time.
+CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of 2839c7e with an empty HOME took 1505 s and 176 CPU-minutes on 8 cores, and one of 1c723b0 1854 s.
 
 ## Layout of the project
 
