@@ -113,7 +113,7 @@ def model_parameters(figures, integrators, cycles, seed, duty=0.5, dc=0.0, ampli
     k0, k1_prime, k2_prime = loop.eld_coefficients(design_delay())
     g2 = k2_prime / loop.G1
     gains = (10 ** (figures.gain1_db / 20), 10 ** (figures.gain2_db / 20))
-    loads = integrator.loads(design_delay())
+    loads = integrator.design_loads(design_delay())
     ideal1, gbw1 = integrator.from_measured(ugf1, lag1, loads[0], gains[0])
     ideal2, gbw2 = integrator.from_measured(ugf2, lag2, loads[1], gains[1])
     parameters = ModelParameters(
@@ -144,7 +144,7 @@ SETTLE_CYCLES = 1024
 def model_record(runs, figures, codes, cycles, seed, folder, duty=0.5, dc=0.0, amplitude=0.0,
                  frequency_hz=0.0, phase_rad=0.0):
     """Bits of a model run at the given codes, phase_rad at the record's first bit."""
-    from mudlin.model import run as run_model
+    from mudlin.model import run_file
 
     settle_phase = 2 * math.pi * frequency_hz * SETTLE_CYCLES * loop.PERIOD
     parameters = model_parameters(figures, runs.integrators(*codes), cycles + SETTLE_CYCLES, seed, duty=duty,
@@ -153,7 +153,8 @@ def model_record(runs, figures, codes, cycles, seed, folder, duty=0.5, dc=0.0, a
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameters.write(folder / "parameters.txt")
-    result = run_model(parameters, folder / "work", folder / "bits.txt", folder / "summary.txt")
+    result = run_file(folder / "parameters.txt", folder / "work", parameters.cycles, folder / "bits.txt",
+                      folder / "summary.txt")
     return result.bits[SETTLE_CYCLES:], result.summary
 
 

@@ -1,5 +1,6 @@
 """Integrator around a single-pole op-amp."""
 
+import cmath
 import math
 
 from scipy.optimize import brentq
@@ -10,14 +11,18 @@ from mudlin import loop
 LAG_FREQUENCY_HZ = 4e6
 
 
-def loads(design_delay):
+def loads(g1, g2, k1_prime, resonator):
     """Conductance at each integrator's summing node over its input path's."""
-    _, k1_prime, k2_prime = loop.eld_coefficients(design_delay)
-    g2 = k2_prime / loop.G1
-    resonator = loop.resonator_coefficient(g2)
-    load1 = 1 + loop.FULL_SCALE / loop.REFERENCE + resonator / loop.G1 * loop.FULL_SCALE / loop.SCALE2
+    load1 = 1 + loop.FULL_SCALE / loop.REFERENCE + resonator / g1 * loop.FULL_SCALE / loop.SCALE2
     load2 = 1 + k1_prime / g2 * loop.SCALE1 / loop.REFERENCE
     return load1, load2
+
+
+def design_loads(design_delay):
+    """Summing-node loads of the integrators with the coefficients derived at design_delay."""
+    _, k1_prime, k2_prime = loop.eld_coefficients(design_delay)
+    g2 = k2_prime / loop.G1
+    return loads(loop.G1, g2, k1_prime, loop.resonator_coefficient(g2))
 
 
 # The integrator with the virtual-ground error v and the output x follows
@@ -52,8 +57,7 @@ def rate_for_unity_gain(omega, load, inverse_gain, lag):
 
 def lag_at(omega, rate, load, inverse_gain, lag):
     """Excess phase over omega, as the integrator_ugf bench reads it."""
-    phase = math.atan2(response(omega, rate, load, inverse_gain, lag).imag,
-                       response(omega, rate, load, inverse_gain, lag).real)
+    phase = cmath.phase(response(omega, rate, load, inverse_gain, lag))
     return (-phase - math.pi / 2) / omega
 
 

@@ -168,9 +168,9 @@ def opamps(inverse_gain, lag1, lag2, codes):
 @functools.lru_cache(maxsize=None)
 def _integrators():
     """Each integrator's nominal rate in periods and its summing-node load."""
-    parameters = design_parameters()
-    rates = (parameters.g1 * loop.SCALE1 / loop.FULL_SCALE, parameters.g2 * loop.SCALE2 / loop.SCALE1)
-    return tuple(zip(rates, loads(design_delay())))
+    p = design_parameters()
+    rates = (p.g1 * loop.SCALE1 / loop.FULL_SCALE, p.g2 * loop.SCALE2 / loop.SCALE1)
+    return tuple(zip(rates, loads(p.g1, p.g2, p.k1_prime, p.resonator)))
 
 
 def ideal_rc(rc, integrator, inverse_gain, lag):
@@ -181,6 +181,12 @@ def ideal_rc(rc, integrator, inverse_gain, lag):
     except ValueError:
         raise TrimError(f"the fit reached an op-amp lag of {lag:.3f} T, with which integrator "
                         f"{integrator + 1} can't reach its unity gain") from None
+
+
+def loop_rc(rc1, rc2, codes, inverse_gains, lags):
+    """RC scales of the loop equations at a code pair, from the unity-gain RC scales at code 16."""
+    return tuple(ideal_rc(rc * capacitor_scale(code, index), index, inverse_gains[index], lags[index])
+                 for index, (rc, code) in enumerate(zip((rc1, rc2), codes)))
 
 
 def pick_codes(rc1, rc2):
@@ -342,11 +348,11 @@ def system_matrix(parameters, inverse_gains, lags, cycles_per_period):
     p = parameters
     resonator_weight = p.resonator / p.g1
     dac2_weight = p.k1_prime / p.g2
+    load1, load2 = loads(p.g1, p.g2, p.k1_prime, p.resonator)
     integrators = (
-        (X1, V1, p.g1 / p.rc1, 1 + loop.FULL_SCALE / loop.REFERENCE + resonator_weight * loop.FULL_SCALE / loop.SCALE2,
-         loop.SCALE1 / loop.FULL_SCALE, ((SINE, 1.0), (HELD, 1.0), (DAC, -1.0), (X2, -resonator_weight))),
-        (X2, V2, p.g2 / p.rc2, 1 + dac2_weight * loop.SCALE1 / loop.REFERENCE,
-         loop.SCALE2 / loop.SCALE1, ((X1, 1.0), (DAC, -dac2_weight))),
+        (X1, V1, p.g1 / p.rc1, load1, loop.SCALE1 / loop.FULL_SCALE,
+         ((SINE, 1.0), (HELD, 1.0), (DAC, -1.0), (X2, -resonator_weight))),
+        (X2, V2, p.g2 / p.rc2, load2, loop.SCALE2 / loop.SCALE1, ((X1, 1.0), (DAC, -dac2_weight))),
     )
     a = np.zeros((8, 8))
     for (output, error, gain, load, scale, inputs), inverse_gain, lag in zip(integrators, inverse_gains, lags):
@@ -569,8 +575,7 @@ class _Problem:
     def _levels(self, theta, codes, bits):
         rc1, rc2, delay, inverse_gain, lag1, lag2 = theta
         inverse_gains, lags = opamps(inverse_gain, lag1, lag2, codes)
-        rc = [ideal_rc(scale * capacitor_scale(code, index), index, inverse_gains[index], lags[index])
-              for index, (scale, code) in enumerate(zip((rc1, rc2), codes))]
+        rc = loop_rc(rc1, rc2, codes, inverse_gains, lags)
         parameters = replace(self.base, rc1=rc[0], rc2=rc[1], delay=delay)
         sampled = sample_loop(parameters, inverse_gains, lags, self.stimulus.cycles_per_period)
         return comparator_input(bits, sampled, self.stimulus, self.base.k0), sampled

@@ -72,9 +72,9 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
                           phase_rad=phase - 2 * np.pi * stimulus.cycles_per_period * WARMUP)
     captures = []
     for pair in codes:
-        scales = [trim.capacitor_scale(code, integrator) * rc for integrator, (code, rc) in enumerate(zip(pair, (rc1, rc2)))]
         noise = rng.normal(0.0, sigma, WARMUP + bits)
         if opamp_gain_db is None:
+            scales = [trim.capacitor_scale(code, index) * rc for index, (code, rc) in enumerate(zip(pair, (rc1, rc2)))]
             parameters = trim.design_parameters(rc1=scales[0], rc2=scales[1], delay=delay, offset=offset)
             levels, _, _ = loopsim.simulate(parameters, WARMUP + bits, dc=dc, amplitude=amplitude,
                                             frequency=stimulus.cycles_per_period, phase=start.phase_rad,
@@ -82,7 +82,7 @@ def simulate_captures(rc1, rc2, delay, seed, bits=trim.MAX_BITS, offset=None, ph
         else:
             inverse_gains, lags = trim.opamps(10 ** (-opamp_gain_db / 20), lag_s / loop.PERIOD,
                                               trim.LAG_RATIO * lag_s / loop.PERIOD, pair)
-            ideal = [trim.ideal_rc(scales[k], k, inverse_gains[k], lags[k]) for k in range(2)]
+            ideal = trim.loop_rc(rc1, rc2, pair, inverse_gains, lags)
             parameters = trim.design_parameters(rc1=ideal[0], rc2=ideal[1], delay=delay, offset=offset)
             levels = simulate_opamps(parameters, inverse_gains, lags, WARMUP + bits, start, noise)
         captures.append(trim.Capture(tuple(pair), levels[WARMUP:], f"simulated capture at codes {pair}"))
@@ -107,10 +107,9 @@ def model_captures(rc1, rc2, delay, seed, work, gain_db=65.0, lag_s=loop.INTEGRA
     dac_s = (delay - 0.5) * loop.PERIOD
     captures = []
     for pair in (trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES):
-        scales = [trim.capacitor_scale(code, integrator) * rc for integrator, (code, rc) in enumerate(zip(pair, (rc1, rc2)))]
         inverse_gains, lags = trim.opamps(10 ** (-gain_db / 20), lag_s / loop.PERIOD, trim.LAG_RATIO * lag_s / loop.PERIOD,
                                           pair)
-        ideal = [trim.ideal_rc(scales[k], k, inverse_gains[k], lags[k]) for k in range(2)]
+        ideal = trim.loop_rc(rc1, rc2, pair, inverse_gains, lags)
         gains = [1 / value for value in inverse_gains]
         gbws = [1 / (2 * math.pi * value * loop.PERIOD) for value in lags]
         nominal = model.ModelParameters.ideal(WARMUP + bits, design_delay=trim.design_delay())
