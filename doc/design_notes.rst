@@ -422,4 +422,4 @@ Planted faults in the clean-clone CI
 
 The clean-clone CI of a9c1b71 failed its faults check twice. The trim fault's ``make layout`` died because both faults' builds ran at once and the PDK's PCell loader writes and deletes fixed file names in the temporary folder, so one build deleted the other's file. The layout script now gives the loader a temporary folder of its own, and two builds started together both finished (hand run). The Miller-cap fault's opamp1 bench at slow failed gmin and source stepping on the patched, extracted op-amp, fell into a transient operating point and ran past the 30-minute time-out, which voids the row at every corner, although tt and fast gave failing margins. That case was listed in ``signoff/pending``.
 
-The opamp1 bench's direct Newton solve did not converge at slow even on the sound op-amp. With only the fixture's six nodesets, the bias block and both op-amps cycled for all 1000 iterations (the bias block's kick node swung between 0.78 and 1.47 V against a solution of 7 mV), and dynamic gmin stepping then found the point by a narrow path that the patched netlist, whose devices and nodes are numbered differently, missed. About 5% of cold solves failed under small shifts of supply and temperature, and the bench makes 24 solves a run. Nodesets on the bias block's and both op-amps' inner nets, written in vdd and vcm and within about 0.1 V of the solution at every corner and supply, now let every solve converge directly, and the transient operating point is switched off, because it cannot settle the servo inductors and only ran into the time-out. The sound op-amp's figures are unchanged at tt, slow and fast at both supplies, and the patched op-amp gives phase margins of -31.4, -28.6 and -33.5 degrees from the CI's run folders, in 6 to 21 s each.
+The opamp1 bench's direct Newton solve did not converge at slow even on the sound op-amp. With only the fixture's six nodesets, the bias block and both op-amps cycled for all 1000 iterations (the bias block's kick node swung between 0.78 and 1.47 V against a solution of 7 mV), and dynamic gmin stepping then found the point by a narrow path that the patched netlist, whose devices and nodes are numbered differently, missed. About 5% of cold solves failed under small shifts of supply and temperature, and the bench makes 24 solves a run. Nodesets on the bias block's and both op-amps' inner nets, written in vdd and vcm and within about 0.1 V of the solution at every corner and supply, now let every solve converge directly, and the transient operating point is switched off, because it cannot settle the servo inductors and only ran into the time-out. The sound op-amp's figures are unchanged at tt, slow and fast at both supplies, and the patched op-amp gives phase margins of -31.4, -28.6 and -33.5 degrees from the CI's run folders, in 6 to 21 s each. The opamp2 bench took every one of its solves through gmin stepping too, and the PSRR and noise benches some, so the nodesets now sit in the integrator fixture that all of them include. The 58 figures of the opamp1, opamp2, PSRR and noise benches over every corner, supply and sample came out within 1.4e-5 of the CI of 1c723b0, and the four benches ran in 31 s.
