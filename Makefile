@@ -20,7 +20,7 @@ bench:
 
 # Drawn cells into build/layout
 layout:
-	$(LAYOUT_PYTHON) layout/mudlin_layout.py build/layout
+	$(LAYOUT_PYTHON) layout/build.py build/layout
 
 # Layout pictures for the documentation
 pictures: layout
