@@ -1,5 +1,6 @@
 * Drawn core alone: opamp1 loop phase margin in integrator 1 with a fixed next-stage load
 .include ../spice/bias.sp
+.include ../spice/trim_well1.sp
 
 .param vcm=0.6 code=0
 
@@ -39,6 +40,8 @@ XNET 0 inp inn d1p d1n resp resn sump sumn outp outn ref network1
 XAMP vdd 0 sumn sump aop aon ib1 cm cm opamp1
 XTRP vdd 0 outp sump ref t0 t1 t2 t3 t4 trim_bank1
 XTRN vdd 0 outn sumn ref t0 t1 t2 t3 t4 trim_bank1
+XWELLP sump 0 trim_well1
+XWELLN sumn 0 trim_well1
 VIP outp aop DC 0 AC 0
 VIN outn aon DC 0 AC 0 180
 IIP 0 outp DC 0 AC 0

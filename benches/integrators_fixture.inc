@@ -1,4 +1,5 @@
 * Integrator fixture for the op-amp, PSRR and noise benches
+.include ../spice/trim_well1.sp
 
 * Supply and bias block
 VDD vdd 0 {vdd}
@@ -35,6 +36,8 @@ RT4 t4_source t4 1k
 XNET1 0 inp inn d1p d1n resp resn sump sumn outp outn ref1 network1
 XTR1P vdd 0 outp sump ref1 t0 t1 t2 t3 t4 trim_bank1
 XTR1N vdd 0 outn sumn ref1 t0 t1 t2 t3 t4 trim_bank1
+XWELL1P sump 0 trim_well1
+XWELL1N sumn 0 trim_well1
 
 * Integrator 2 around XAMP2 of the bench, and the summer as its load
 XNET2 0 outp outn d2p d2n s2p s2n x2p x2n network2
