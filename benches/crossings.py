@@ -25,6 +25,9 @@ CROSSINGS = [
 BLOCK_BENCHES = ["bias", "comparator", "opamp1", "opamp1_psrr", "opamp2", "noise", "trim_leakage"]
 MODULATOR_CROSSINGS = ["ff_hot_low"]
 
+# Bias start-up after a slow supply ramp as well, beside the bench's own 100 ns ramp
+SLOW_RAMP = "1m"
+
 
 def toml_value(value):
     if isinstance(value, str):
@@ -73,15 +76,19 @@ def write_config(folder, crossing, settings, project, limits):
     return path
 
 
-def run(config, bench, crossing, collect=False):
+def run(config, bench, crossing, collect=False, ramp=None):
     """Run one bench at one crossing and return its table rows and printed figures."""
+    name = f"{bench}_ramp_{ramp}" if ramp else bench
+    out = os.path.join(ROOT, "build", "signoff", f"crossing_{crossing}.sim.{name}")
     if collect:
         code, output = 0, ""
     else:
-        command = ["signoff", "sim", config, bench, "--corner", crossing]
+        command = ["signoff", "sim", config, bench, "--corner", crossing, "--out", out]
+        if ramp:
+            command += ["--at", f"ramp={ramp}"]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         code, output = result.returncode, result.stdout + result.stderr
-    folder = os.path.join(ROOT, "build", "signoff", f"crossing_{crossing}.sim.{bench}", "spec")
+    folder = os.path.join(out, "spec")
     rows = []
     table_path = os.path.join(folder, "table.md")
     if os.path.exists(table_path):
@@ -93,7 +100,7 @@ def run(config, bench, crossing, collect=False):
     for line in output.splitlines():
         if line.startswith(f"{bench} {crossing}:"):
             figures = line.split(":", 1)[1].strip()
-    return bench, crossing, code, rows, figures, output
+    return name, crossing, code, rows, figures, output
 
 
 def main():
@@ -115,17 +122,23 @@ def main():
     configs = {name: write_config(folder, name, settings, project, limits) for name, _, settings in CROSSINGS}
 
     # Run every bench at every crossing
-    jobs = [(configs[name], bench, name) for name, _, _ in CROSSINGS for bench in args.benches]
+    jobs = [(configs[name], bench, name, None) for name, _, _ in CROSSINGS for bench in args.benches]
+    if "bias" in args.benches:
+        jobs += [(configs[name], "bias", name, SLOW_RAMP) for name, _, _ in CROSSINGS]
     if not args.no_modulator:
-        jobs += [(configs[name], "modulator", name) for name in MODULATOR_CROSSINGS]
+        jobs += [(configs[name], "modulator", name, None) for name in MODULATOR_CROSSINGS]
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for result in pool.map(lambda job: run(*job, collect=args.collect), jobs):
+        for result in pool.map(lambda job: run(*job[:3], collect=args.collect, ramp=job[3]), jobs):
             bench, crossing, code, rows, figures, output = result
             print(f"crossings: {bench} at {crossing}: exit {code}, {len(rows)} rows", flush=True)
             if code != 0:
                 print(output[-2000:], flush=True)
             results.append(result)
+
+    # Name the checkout that made the runs
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "an unknown checkout"
 
     # Write the table
     descriptions = {name: text for name, text, _ in CROSSINGS}
@@ -137,9 +150,11 @@ def main():
         "",
         "Each block bench was run once at the crossings of the specification's ranges below, and the whole "
         "modulator at ff, 85 C and 1.08 V, with the drawn leaves extracted as in ``signoff/mudlin.toml``. "
+        "The bias bench ramps the supply in 100 ns, its worst case, and bias_ramp_1m repeats it with a 1 ms ramp. "
         "The status is the one that ``signoff sim`` gave each row of the project's configuration at that "
         "crossing, in its own words. A run that stopped or failed is listed as not measured or failed, and "
-        "its cause is in the design notes.",
+        "its cause is in the design notes. "
+        f"The runs were made by ``make crossings`` at {commit}.",
         "",
     ]
     lines += [f"- ``{name}``: {text}" for name, text, _ in CROSSINGS]
