@@ -6,7 +6,7 @@ BENCH ?= modulator
 
 LAYOUT_PYTHON ?= python3
 
-.PHONY: all modulator bench layout pictures crossings trim-montecarlo rerun-stopped test check clean
+.PHONY: all modulator bench layout pictures crossings trim-montecarlo overload rerun-stopped test check clean
 
 all: modulator
 
@@ -37,6 +37,24 @@ crossings: layout
 trim-montecarlo: layout
 	signoff sim benches/trim_montecarlo.toml trim_montecarlo --corner tt,slow,fast -j 3 --out build/trim_montecarlo
 
+# Model spectrum and SNDR against level after trim at the worst SNDR corner
+SPECTRA_CORNER ?= fast
+SPECTRA_OUT ?= build/spectra
+.PHONY: spectra plots
+spectra: layout
+	signoff sim benches/spectra.toml spectra --corner $(SPECTRA_CORNER) -j 1 --out $(SPECTRA_OUT)
+
+# Datasheet plots from the spectra run and a sign-off run
+SIGNOFF_OUT ?= build/signoff/mudlin
+plots:
+	python3 doc/plot_datasheet.py all --spectra $(SPECTRA_OUT)/spec/spectra/$(SPECTRA_CORNER) --signoff $(SIGNOFF_OUT) --out doc
+
+# Stable input range and recovery from a 1.2 FS step after trim, from the model at each corner,
+# page in doc/overload.rst
+overload: layout
+	signoff sim benches/overload.toml overload --corner tt,slow,fast -j 1 --out build/overload
+	python3 -m mudlin.overload build/overload/spec/overload doc/overload.rst doc/overload.png
+
 # Stopped modulator decks of the last sign-off run, rerun with another step setting
 rerun-stopped:
 	python3 benches/rerun_stopped.py --jobs 4
@@ -60,3 +78,10 @@ check: layout
 
 clean:
 	rm -rf build
+
+# Results table in doc/results.rst and README.md from a sign-off run
+SIGNOFF_FOLDER ?= build/signoff
+RUN ?= a local run
+.PHONY: results
+results:
+	python3 doc/write_results.py $(SIGNOFF_FOLDER) --run "$(RUN)"

@@ -2,20 +2,25 @@
 `timescale 1ps/1fs
 
 module mudlin_tb;
-  localparam integer COUNT = 28;
+  localparam integer COUNT = 31;
+  localparam integer REQUIRED = 28;
   localparam integer PINNED_LIMIT = 1000;
 
   string names [0:COUNT-1] = '{
     "cycles", "seed", "period_s", "steps", "duty", "k0", "k1_prime", "g1", "g2", "resonator",
     "ideal_ugf1_hz", "ideal_ugf2_hz", "a0_1", "a0_2", "gbw1_hz", "gbw2_hz", "swing1_v", "swing2_v",
     "offset_v", "decision_s", "dac_rise_s", "dac_fall_s", "dac_level", "noise_vrms",
-    "dc", "amplitude", "frequency_hz", "phase_rad"};
+    "dc", "amplitude", "frequency_hz", "phase_rad", "step_cycle", "step_dc", "summary_start_cycle"};
+
+  // Names from REQUIRED on may be left out, which leaves them at zero: no step, and a summary
+  // of the whole run
   real values [0:COUNT-1];
   bit seen [0:COUNT-1];
 
   logic clock = 1'b0;
   logic bit_out;
-  integer cycles;
+  integer cycles, step_cycle, summary_start_cycle;
+  real step_dc;
   real period_ps, high_ps, first_ps;
   string parameter_path, bits_path, summary_path;
   integer bits_file, summary_file;
@@ -72,7 +77,7 @@ module mudlin_tb;
       seen[index] = 1'b1;
     end
     $fclose(file);
-    for (int k = 0; k < COUNT; k++)
+    for (int k = 0; k < REQUIRED; k++)
       if (!seen[k]) $fatal(1, "%s has no value for %s", path, names[k]);
   endtask
 
@@ -106,6 +111,13 @@ module mudlin_tb;
     model.amplitude = value_of("amplitude");
     model.frequency_hz = value_of("frequency_hz");
     model.phase_rad = value_of("phase_rad");
+    step_cycle = whole("step_cycle");
+    step_dc = value_of("step_dc");
+    summary_start_cycle = whole("summary_start_cycle");
+    if (step_cycle < 0 || step_cycle >= cycles)
+      $fatal(1, "step_cycle = %0d lies outside 0 to cycles - 1", step_cycle);
+    if (summary_start_cycle < 0 || summary_start_cycle >= cycles)
+      $fatal(1, "summary_start_cycle = %0d lies outside 0 to cycles - 1", summary_start_cycle);
     model.configure();
   endtask
 
@@ -127,6 +139,14 @@ module mudlin_tb;
              pinned_cycles, written);
   end
 
+  // Restart the summary's peaks and clip counts
+  task automatic restart_summary();
+    model.peak_x1 = 0.0;
+    model.peak_x2 = 0.0;
+    model.clip_count_1 = 0;
+    model.clip_count_2 = 0;
+  endtask
+
   initial begin
     if (!$value$plusargs("params=%s", parameter_path)) $fatal(1, "no +params=PATH");
     if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "no +bits=PATH");
@@ -142,6 +162,14 @@ module mudlin_tb;
     first_ps = period_ps;
     for (int n = 0; n < cycles; n++) begin
       #(first_ps + n * period_ps - $realtime) clock = 1'b1;
+
+      // Move the input and restart the summary half a model step after the edge, between
+      // the model's steps, so that both take effect exactly at the edge
+      if (n > 0 && (n == step_cycle || n == summary_start_cycle)) begin
+        #(0.5 * model.step_ps);
+        if (n == step_cycle) model.dc = step_dc;
+        if (n == summary_start_cycle) restart_summary();
+      end
       #(first_ps + n * period_ps + high_ps - $realtime) clock = 1'b0;
     end
     #(first_ps + cycles * period_ps - $realtime) clock = 1'b1;

@@ -18,7 +18,7 @@ MODEL_SOURCE = ROOT / "model" / "mudlin_model.sv"
 TESTBENCH_SOURCE = ROOT / "model" / "mudlin_tb.sv"
 DEFAULT_WORK = ROOT / "build" / "model"
 
-INTEGER_FIELDS = ("cycles", "seed", "steps")
+INTEGER_FIELDS = ("cycles", "seed", "steps", "step_cycle", "summary_start_cycle")
 
 # Stand-ins for an ideal op-amp, far beyond anything the loop can see
 IDEAL_GAIN = 1.0e9
@@ -37,6 +37,11 @@ class ModelParameters:
     ideal_ugf1_hz and ideal_ugf2_hz are each integrator's unity-gain frequency around an ideal
     op-amp, which the op-amp's gain and pole then lower. Swings are each integrator's largest
     differential output.
+
+    A step_cycle above zero moves the DC input from dc to step_dc at that cycle's rising edge,
+    so bit step_cycle + 1 is the first to see it. A summary_start_cycle above zero restarts the
+    summary's peaks and clip counts at that cycle's rising edge. Both default to zero, and a
+    parameter file may leave out all three, which gives the same run as before they existed.
     """
 
     cycles: int
@@ -67,6 +72,9 @@ class ModelParameters:
     amplitude: float
     frequency_hz: float
     phase_rad: float
+    step_cycle: int = 0
+    step_dc: float = 0.0
+    summary_start_cycle: int = 0
 
     @classmethod
     def ideal(cls, cycles, design_delay=None, **changes):
@@ -118,6 +126,8 @@ class ModelParameters:
             (0 <= self.decision_s < self.period_s, "decision_s must lie within one period"),
             (0 <= self.dac_rise_s < self.period_s / 2 and 0 <= self.dac_fall_s < self.period_s / 2,
              "DAC delays must lie in 0 to half a period"),
+            (0 <= self.step_cycle < self.cycles, "step_cycle must lie in 0 to cycles - 1"),
+            (0 <= self.summary_start_cycle < self.cycles, "summary_start_cycle must lie in 0 to cycles - 1"),
         ]
         for passed, message in checks:
             if not passed:
@@ -135,13 +145,17 @@ class ModelParameters:
 
     @classmethod
     def read(cls, path):
-        """Read name = value lines; blank lines and lines starting with # are skipped."""
+        """Read name = value lines; blank lines and lines starting with # are skipped.
+
+        A field with a default may be left out.
+        """
         path = Path(path)
         try:
             text = path.read_text()
         except OSError as error:
             raise ModelError(f"can't read the parameter file {path}: {error.strerror}") from error
         names = [field.name for field in dataclasses.fields(cls)]
+        required = [field.name for field in dataclasses.fields(cls) if field.default is dataclasses.MISSING]
         values = {}
         for number, line in enumerate(text.splitlines(), start=1):
             words = line.split()
@@ -165,7 +179,7 @@ class ModelParameters:
                     raise ModelError(f"{path} line {number}: {name} = {word} is not a whole number")
                 value = int(value)
             values[name] = value
-        missing = [name for name in names if name not in values]
+        missing = [name for name in required if name not in values]
         if missing:
             raise ModelError(f"{path} has no value for {', '.join(missing)}")
         parameters = cls(**values)
