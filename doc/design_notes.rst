@@ -423,3 +423,27 @@ Planted faults in the clean-clone CI
 The clean-clone CI of a9c1b71 failed its faults check twice. The trim fault's ``make layout`` died because both faults' builds ran at once and the PDK's PCell loader writes and deletes fixed file names in the temporary folder, so one build deleted the other's file. The layout script now gives the loader a temporary folder of its own, and two builds started together both finished (hand run). The Miller-cap fault's opamp1 bench at slow failed gmin and source stepping on the patched, extracted op-amp, fell into a transient operating point and ran past the 30-minute time-out, which voids the row at every corner, although tt and fast gave failing margins. That case was listed in ``signoff/pending``.
 
 The opamp1 bench's direct Newton solve did not converge at slow even on the sound op-amp. With only the fixture's six nodesets, the bias block and both op-amps cycled for all 1000 iterations (the bias block's kick node swung between 0.78 and 1.47 V against a solution of 7 mV), and dynamic gmin stepping then found the point by a narrow path that the patched netlist, whose devices and nodes are numbered differently, missed. About 5% of cold solves failed under small shifts of supply and temperature, and the bench makes 24 solves a run. Nodesets on the bias block's and both op-amps' inner nets, written in vdd and vcm and within about 0.1 V of the solution at every corner and supply, now let every solve converge directly, and the transient operating point is switched off, because it cannot settle the servo inductors and only ran into the time-out. The sound op-amp's figures are unchanged at tt, slow and fast at both supplies, and the patched op-amp gives phase margins of -31.4, -28.6 and -33.5 degrees from the CI's run folders, in 6 to 21 s each. The opamp2 bench took every one of its solves through gmin stepping too, and the PSRR and noise benches some, so the nodesets now sit in the integrator fixture that all of them include. The 58 figures of the opamp1, opamp2, PSRR and noise benches over every corner, supply and sample came out within 1.4e-5 of the CI of 1c723b0, and the four benches ran in 31 s.
+
+Integrator peaks at a DC input
+------------------------------
+
+A DC bitstream mean agrees whatever the loop's dynamics (design review L3), so the agreement bench also compares both integrators' peaks. At +0.25 FS DC the loop runs a limit cycle, and its peaks over the 128 counted cycles jump with tiny changes of the input. On the model at slow, peaks over inputs 0.249 to 0.251 FS in 0.0001 FS steps lay between 262 and 291 mV on integrator 1 and 131 and 145 mV on integrator 2, except at exactly 0.25 FS, where the loop locked into a cycle with 312 and 152 mV. The transistors' means sit about 0.05% FS from the model's, so a single model run at 0.25 FS is not the transistors' pattern. The first hand runs compared single runs and put the model's peaks -4.4 to -6.7% (tt) and +5.8 to +9.3% (slow) from the transistors' for that reason.
+
+The bench therefore runs the model at 21 inputs within ±0.1% FS of 0.25 and asks whether each transistor peak lies within the band of the model's peaks. In the agreement tests, a stand-in for the transistors (the sound model at 0.2495 FS) lies inside the sound model's band, and outside the band of models with integrator 1's RC 10% high or low, integrator 2's 10% high, or both 10% high or low. A model with integrator 2's RC 10% low is not told apart, because at a DC input integrator 2's peak is held by the comparator loop and moves by only a few percent with rc2, while its band spans -9 to +10%. That case stays in the tests as a listed miss. The transient runs 64 cycles of start-up and 128 counted cycles, 12 µs against the modulator bench's 20 µs, because the transistors' peaks in the first 2 µs still carry the start-up.
+
+N-well of the trim switches
+---------------------------
+
+The PMOS switches of trim_bank1 have their bulk on the virtual ground, and the drawn bank's well on SUM covers 1711 µm^2 with 243 µm of perimeter (NWell merged in the built GDS). The capacitance-only extraction does not see its junction to the substrate. The kit has no model of a plain n-well on the substrate, so the estimate uses the outer junction of its isolbox (ddnwpsub in the kit's diode library, at zero spacing), whose corner sections carry no spread for it. With the virtual ground at 0.58 V (0.50 to 0.66 V over the input common mode) it gives 181 fF a side at tt, 163 fF at slow and 182 fF at fast, and 0.013 pA of leakage at 27 C and 31 pA at 85 C.
+
+The subcircuit trim_well1 holds the estimate, and one instance sits on each virtual ground in integrator1, in the op-amp benches' integrator fixture and in the core bench. The extra capacitance lowers opamp1's loop crossover by 2 to 3%, so its phase margin at fast rose from 57.3 to 58.0 degrees and the core's from 57.2 to 57.9 degrees. The CMFB margin moved by less than 0.1 degree, and the DC gain and GBW did not change (opamp1 and core benches at tt, slow and fast, hand runs at commit d3dcd58 with the well added). Even if one side's whole leakage were differential, it would be 0.31 µV at the input (1.2e-4% FS), about 200 times below the idle trim switches' leakage. The configuration's rshunt of 1e10 Ω already draws about 58 pA from each virtual ground, so the benches can't resolve the well's leakage. The whole modulator at slow with the well gave -0.0509 and -0.0568% FS at 0.5 and 0.7 V (hand run of the modulator bench at 5d83426's netlists), against -0.0489 and -0.0548% FS without it.
+
+Bias start-up and the supply ramp
+---------------------------------
+
+The bias bench ramped VDD in 10 µs only, and at tt and fast the currents settled before VDD reached 90%, so the row printed 0. The ramp is now a parameter of the bench, and the row runs at 100 ns, the worst ramp found: 1.68 µs at slow, 1.04 µs at tt and 0.87 µs at fast (hand runs at commit 0e94c15). A 1 ms ramp gives 0 at every corner, and the crossing table holds it as bias_ramp_1m.
+
+CI time with the agreement bench
+--------------------------------
+
+The agreement bench adds three whole-modulator transients, and signoff starts them last, after the fifteen modulator decks, because their row comes last. Two levers keep CI within 30 minutes without touching the modulator bench's step settings. The agreement transient is 12 µs against the modulator bench's 20 µs (281 s alone at slow). The comparator bench, which every trim, model and agreement bench runs first and which set the trim bench's critical path, capped its step at a fixed 10 ps over 510 ns. It now caps the step at 50 ps and lets the truncation check shorten it at the edges. It runs four times faster (12 s against 49 s at slow), and every delay agrees within 15 ps (1%) at tt and slow. Merged fingers, the lever that design review D6 names, were tried and taken back (see above).
