@@ -36,6 +36,8 @@ Operation
 
 The comparator decides on the rising edge of CLK. A flip-flop clocked on the falling edge holds the decision and drives all three feedback paths, DAC1 into integrator 1, DAC2 into integrator 2 and the direct path K0 into the summer at the comparator input. The DAC drivers run from VREFP and VREFN, so a change of VDD moves none of the loop coefficients. You should read BIT on the rising edge of CLK.
 
+Offset is not trimmed, and every offset figure is untrimmed. The comparator's own offset is shaped by the loop and does not reach the mean, so the input offset is that of the integrator 1 network and op-amp. The bitstream mean at +0.25 FS with both codes at 16 stays within 0.2% FS of 0.25 at every corner, common mode and mismatch sample in the results table, which bounds the untrimmed offset together with the DAC gain error. The bias block starts by itself within 1.7 µs of VDD reaching 90% for supply ramps from 100 ns to 1 ms, so the bitstream is valid a few microseconds after power-up.
+
 Loop coefficients
 -----------------
 
@@ -100,35 +102,46 @@ Each integrator capacitor is C(code) = Cnom (0.68 + 0.02 code), so code 0 gives 
 
 You pick the codes with the trim procedure, ``python3 -m mudlin.trim STIMULUS CAPTURE_A CAPTURE_B``. Make two captures of exactly 65,536 bits each, the first with TRIM1 at 16 and TRIM2 at 8 and the second with TRIM1 at 24 and TRIM2 at 31, while the input carries a tone of -12 dBFS (0.25 FS) at 100 kHz. The stimulus file gives the tone as ``name = value`` lines (dc, amplitude, frequency_hz, phase_rad, period_s), with the phase at the rising clock edge of the first captured bit. A capture file starts with ``# codes TRIM1 TRIM2`` and holds one bit, 0 or 1, a line. The procedure fits both integrators' RC scales, the loop delay and the op-amps to both captures together and prints ``trim1`` and ``trim2``. It refuses a missing, short, garbled or inverted capture, and one from an unstable loop, with a message and exit code 1, and then gives no code.
 
-.. list-table::
-   :header-rows: 1
+.. image:: trim_codes.png
 
-   * - Corner
-     - TRIM1, TRIM2
-     - Integrator 1, 2 unity-gain frequency after trim
-   * - tt
-     - 13, 15
-     - -1.18%, -0.19%
-   * - slow
-     - 5, 7
-     - -1.91%, -0.83%
-   * - fast
-     - 23, 25
-     - +0.18%, +1.31%
+The plot shows the codes that the procedure picks at each corner and both integrators' unity-gain frequencies at those codes against the ±4% limit. The codes come from model captures with each corner's block simulations, and the frequencies from the extracted integrator 1 and the schematic integrator 2 at those codes (trim bench, sign-off run named in the results below). Over 30 seeds of model captures a corner, the procedure's RC estimates stay within 0.7% (integrator 1) and 1.5% (integrator 2) of the truth at 3 sigma, and every code pair it picks leaves both unity-gain frequencies within ±2% (``make trim-montecarlo``).
 
-The codes come from model captures with each corner's block simulations, and the frequencies from the extracted integrator 1 and the schematic integrator 2 at those codes (trim bench, ``signoff sim signoff/mudlin.toml trim`` at commit 357e97a). Over 30 seeds of model captures a corner, the procedure's RC estimates stay within 0.7% (integrator 1) and 1.5% (integrator 2) of the truth at 3 sigma, and every code pair it picks leaves both unity-gain frequencies within ±2% (``make trim-montecarlo``).
+.. include:: results.rst
+
+Model and transistors
+---------------------
+
+The SNDR rows come from the real-number SystemVerilog model (``model/``), which takes each corner's op-amp gains, integrator unity-gain frequencies and lags, comparator and DAC delays, swings and noise from block simulations of the extracted core in the same run. The agreement bench runs the whole modulator on transistors at +0.25 FS DC with both codes at 16 for 12 µs, and the model with that corner's parameters over the same 64 cycles of start-up and 128 counted cycles, without noise or comparator offset, which the transistors of one corner don't have in a transient. The model_agreement row compares their bitstream means. Because a DC mean agrees whatever the loop's dynamics, the bench also prints both integrators' peaks and asks whether the transistors' peaks lie within the band of the model's peaks over inputs within ±0.1% FS of 0.25. At a DC input the loop runs a limit cycle whose peaks jump by up to 12% for a 0.01% FS change of input, which is why a single model run is not compared.
+
+AGREEMENT_FIGURES
+
+A model whose integrator 1 RC is 10% high or low, or both integrators' 10% high or low, or integrator 2's 10% high, puts the transistors' peaks outside its band in the agreement tests, while its mean still agrees. A 10% error of integrator 2's RC alone toward a faster integrator is not shown by the peaks at a DC input, and that case stays listed in the tests.
+
+Spectrum and input level
+------------------------
+
+.. image:: model_spectrum.png
+
+.. image:: sndr_level.png
+
+The plots come from the model at fast, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there (``make spectra`` at commit 9c92919, plotted by ``doc/plot_datasheet.py``). The -6 dBFS tone at 24.9 kHz, the worst of the model bench's four tones at fast, gives 72.86 dB over 32,768 bits. The SNDR peaks at 74.13 dB at -3 dBFS and falls to 67.0 dB at -1 dBFS and 45.7 dB at full scale, where the loop overloads. It crosses 0 dB at -76.6 dBFS, so the dynamic range is 76.6 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
+
+Overload
+--------
+
+Full scale is the DAC level, so the single-bit loop cannot follow a DC input at or above it. The figures come from the model with each corner's parameters at its trimmed codes, with noise and the comparator's three-sigma offset (``make overload`` at commit 9c92919, with documentation edits in the tree while the slow and fast corners ran). The stable input range is 0.97 FS (242.5 mV) at tt, slow and fast. Within it the bitstream mean follows the input within 1% FS and neither integrator reaches its swing. The mean's error grows with the input, from -0.15% FS at 0.5 FS to -0.9% FS at 0.97 FS, and at 0.98 FS it passes 1% FS before any integrator clips. Integrator 2 starts to clip at 0.99 FS (tt and slow) or 1.00 FS (fast). At exactly full scale the mean reads 0.983 to 0.985 FS, with integrator 2 at its swing 41 to 52% of the time. At 1.1 and 1.2 FS the bitstream is all ones and both integrators sit at their swings, so the output only tells you that the input is over range. After a step from 1.2 FS back to 0.5 FS, both integrators' peaks and every 256-bit mean are back within 5% and 1% FS of their steady values within 20 cycles at tt, 18 at slow and 51 at fast (1.25, 1.1 and 3.2 µs). The overload document holds the tables and the sweep (``make overload``).
 
 Whole-modulator waveform
 ------------------------
 
-.. image:: modulator_tt.png
+.. image:: modulator_extracted.png
 
-The plot shows the first 6 µs of the modulator bench at tt with +0.25 FS DC and both codes at 16, on the schematic, from the CI sign-off run. It was made by ``doc/plot_modulator.py`` from that run's ``states.txt`` and ``bit.txt``. The integrators start at their common mode, swing out while the loop acquires, and settle within about 1 µs. The bitstream mean is taken from 4 µs on. In a separate hand run of the same deck over 2 µs, every DAC1 edge came 0.56 to 0.57 ns after a falling clock edge.
+The plot shows the modulator bench at tt with +0.25 FS DC and both codes at 16, with the core and the comparator extracted, from the sign-off run named in the results below. It was made by ``doc/plot_datasheet.py`` from that run's ``states.txt`` and ``bit.txt``. The integrators start at their common mode, swing out while the loop acquires, and settle within about 2 µs. The bitstream mean is taken from 4 µs on.
 
 Layout
 ------
 
-The core (opamp1, network1 and a trim_bank1 on each side, placed as integrator1) and the comparator are drawn by ``layout/mudlin_layout.py`` with the PDK's PCells, and ``make layout`` writes their GDS to ``build/layout/``. Each leaf keeps its own cell and passes DRC in the PDK's KLayout deck and LVS against its own subcircuit (``signoff run signoff/core.toml`` and ``signoff/comparator.toml``). Every row of the specification that reads a drawn leaf simulates its capacitance-only extraction.
+The core (opamp1, network1 and a trim_bank1 on each side, placed as integrator1) and the comparator are drawn by the scripts in ``layout/`` with the PDK's PCells, one file a cell and one for the integrator1 placement, and ``make layout`` writes their GDS to ``build/layout/``. Each leaf keeps its own cell and passes DRC in the PDK's KLayout deck and LVS against its own subcircuit (``signoff run signoff/core.toml`` and ``signoff/comparator.toml``). Every row of the specification that reads a drawn leaf simulates its capacitance-only extraction.
 
 .. image:: layout_core.png
    :width: 45%

@@ -236,7 +236,8 @@ def _failure(entry):
 
 def _source_sentence(corners):
     sources = sorted({(results.commit, results.changed_files) for results in corners})
-    words = [f"commit {commit}" + (f" with uncommitted changes in {changed} tracked files" if changed else "")
+    words = [f"commit {commit}" + (f" with uncommitted changes in {changed} tracked file{'s' if changed > 1 else ''}"
+                                   if changed else "")
              for commit, changed in sources]
     return f"They were made by ``make overload`` from {' and '.join(words)}."
 
