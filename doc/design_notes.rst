@@ -447,3 +447,20 @@ CI time with the agreement bench
 --------------------------------
 
 The agreement bench adds three whole-modulator transients, and signoff starts them last, after the fifteen modulator decks, because their row comes last. Two levers keep CI within 30 minutes without touching the modulator bench's step settings. The agreement transient is 12 µs against the modulator bench's 20 µs (281 s alone at slow). The comparator bench, which every trim, model and agreement bench runs first and which set the trim bench's critical path, capped its step at a fixed 10 ps over 510 ns. It now caps the step at 50 ps and lets the truncation check shorten it at the edges. It runs four times faster (12 s against 49 s at slow), and every delay agrees within 15 ps (1%) at tt and slow. Merged fingers, the lever that design review D6 names, were tried and taken back (see above).
+
+Crossed-bits fault caught again
+-------------------------------
+
+With the trim switches' n-well on the virtual grounds, the procedure's estimate of rc1 at slow moved to 1.2797 and its pick for integrator 1 from code 5 to code 4 (clean-clone CI of 0dc25d0), which left the slow row at +0.53% against -1.91% before. Code 4 sets bit 2 alone, so the crossed gate lines of bits 0 and 2 turn it into code 1 and put integrator 1 at +8.43% at slow, outside the limit. The faults check of that CI caught it and failed only on the pending row that still listed it as a miss, and the row is removed. The catch rests on the code that the procedure picks: at tt and fast the picks (13 and 23) set both bits and the slip still changes nothing there (-1.19 and +0.18% in that run).
+
+Model against transistors at a DC input, from CI
+------------------------------------------------
+
+The agreement bench in the clean-clone CI of 0dc25d0 gave mean agreements of +0.0026, -0.0234 and +0.0081% FS at tt, slow and fast. Both transistor peaks lay inside the model's band at slow and fast, and integrator 2's at tt, but integrator 1's peak at tt, 314.1 mV, lay 6.4% below the band's median of 334.1 mV, outside the band of -3.8 to +2.6%.
+
+Integrator 1's peak on the model moves in proportion to its unity-gain frequency (±5% gave 313 and 341 mV at tt), so a 6% gap could be an RC error. It reads otherwise. A copy of the model's testbench that writes both states every 100 ps (a scratch run, not kept) was run on the three parameter files of that CI, and the states were set against the transistors' over the 128 counted cycles. The time means agree: integrator 1 105.8 against 105.1 mV at tt, 106.7 against 106.4 at slow and 105.2 against 104.2 at fast (the transistors' differential output has the opposite sign), and integrator 2 within 0.2 mV at slow and fast and 6.5 mV at tt. These means are set by the loop's coefficients. The peak-to-peak swings differ both ways: the transistors' integrator 1 swings 5% less than the model's at tt, 18% more at slow and 6% more at fast. An RC error would move the swing the same way at every corner. The shape of the limit cycle at a DC input, with the peaks it leaves, depends on the pattern that the loop locks into, and the band over 21 nearby inputs does not hold every pattern. The tt case stays in ``signoff/pending`` as a design target (agreement_peaks_tt).
+
+Model bench time
+----------------
+
+The model bench ran in 217 s of CPU and 90 s of wall time at slow, alone on the machine with its three block runs at once (``benches/model_bench.py`` rerun by hand on the slow header and netlist of the clean-clone CI of 0dc25d0). That is within the plan's 8 minutes of one thread at one corner, and under the 5 minutes that signoff/pending held it to, against 5 min 1 s at commit cff33f5. Its comparator bench, which it runs first, is four times faster since the step change above, and gave the same 71.978 dB. The model_bench_time row is removed.
