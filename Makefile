@@ -38,7 +38,7 @@ trim-montecarlo: layout
 	signoff sim benches/trim_montecarlo.toml trim_montecarlo --corner tt,slow,fast -j 3 --out build/trim_montecarlo
 
 # Model spectrum and SNDR against level after trim at the worst SNDR corner
-SPECTRA_CORNER ?= fast
+SPECTRA_CORNER ?= slow
 SPECTRA_OUT ?= build/spectra
 .PHONY: spectra plots
 spectra: layout

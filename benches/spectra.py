@@ -15,8 +15,9 @@ from benches import model_bench
 from mudlin import blocks, corner, loop, spectrum, trim
 from mudlin.model import ModelError
 
-# Worst tone of the model bench at fast in the clean-clone CI of 209bf4b (71.90 dB at 50% duty)
-TONE_HZ = model_bench.TONES_HZ[1]
+# Worst tone and duty of the model bench in the clean-clone CI of 0dc25d0 (slow, 71.98 dB)
+TONE_HZ = model_bench.TONES_HZ[0]
+DUTY = 0.45
 
 LEVELS_DBFS = tuple(range(-80, 1, 5)) + (-3, -2, -1)
 
@@ -64,7 +65,7 @@ def main():
             level = 20 * math.log10(amplitude)
             bits, summary = corner.model_record(
                 runs, figures, codes, model_bench.RECORD, seed=tone_bin, folder=folder / f"level_{level:.2f}",
-                amplitude=amplitude, frequency_hz=frequency)
+                duty=DUTY, amplitude=amplitude, frequency_hz=frequency)
             sndr = spectrum.sndr(bits, tone_bin)
             print(f"spectra: {level:+.2f} dBFS at {frequency / 1e3:.2f} kHz: {sndr:.2f} dB, "
                   f"peak x1 {summary.get('peak_x1_v', float('nan')):.3f} V, "
@@ -89,7 +90,7 @@ def main():
     write_bits(folder / "spectrum_bits.txt", half_bits)
     (folder / "spectrum_record.txt").write_text(
         f"corner = {corner_name}\ntone_bin = {tone_bin}\ntone_hz = {frequency:.6f}\n"
-        f"amplitude = {model_bench.AMPLITUDE}\nlevel_dbfs = {half_level:.4f}\nseed = {tone_bin}\n"
+        f"duty = {DUTY}\namplitude = {model_bench.AMPLITUDE}\nlevel_dbfs = {half_level:.4f}\nseed = {tone_bin}\n"
         f"trim1 = {codes[0]}\ntrim2 = {codes[1]}\n")
     lines = [f"{level:.4f} {value:.4f}\n" for level, value in zip(levels, values)]
     (folder / "sndr_level.txt").write_text("# level_dbfs sndr_db\n" + "".join(lines))

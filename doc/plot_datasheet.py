@@ -62,7 +62,7 @@ def read_record(path):
         if len(words) != 2 or not all(words):
             raise PlotError(f"{path} line {number} does not read 'name = value': {line}")
         record[words[0]] = words[1]
-    missing = [name for name in ("corner", "tone_bin", "tone_hz", "level_dbfs", "trim1", "trim2") if name not in record]
+    missing = [name for name in ("corner", "tone_bin", "tone_hz", "duty", "level_dbfs", "trim1", "trim2") if name not in record]
     if missing:
         raise PlotError(f"{path} has no {missing[0]}")
     return record
@@ -144,12 +144,12 @@ def plot_spectrum(run, output):
     axes.legend(loc="lower right")
     axes.set_title(f"Model, {record['corner']}, codes {record['trim1']} and {record['trim2']}, "
                    f"{float(record['tone_hz']) / 1e3:.2f} kHz at {float(record['level_dbfs']):.1f} dBFS, "
-                   f"SNDR {sndr:.1f} dB", fontsize=10)
+                   f"{100 * float(record['duty']):.0f}% duty, SNDR {sndr:.1f} dB", fontsize=10)
     figure.tight_layout()
     save(figure, output)
     return (f"{Path(output).name}: real-number model, corner {record['corner']}, trim codes "
             f"{record['trim1']} and {record['trim2']}, {bits.size} bits, {float(record['tone_hz']) / 1e3:.2f} kHz "
-            f"at {float(record['level_dbfs']):.2f} dBFS, SNDR {sndr:.2f} dB, spectra run "
+            f"at {float(record['level_dbfs']):.2f} dBFS, {100 * float(record['duty']):.0f}% clock duty, SNDR {sndr:.2f} dB, spectra run "
             f"{run_name(run, run / 'command.log')}")
 
 
