@@ -113,7 +113,41 @@ Model and transistors
 
 The SNDR rows come from the real-number SystemVerilog model (``model/``), which takes each corner's op-amp gains, integrator unity-gain frequencies and lags, comparator and DAC delays, swings and noise from block simulations of the extracted core in the same run. The agreement bench runs the whole modulator on transistors at +0.25 FS DC with both codes at 16 for 12 µs, and the model with that corner's parameters over the same 64 cycles of start-up and 128 counted cycles, without noise or comparator offset, which the transistors of one corner don't have in a transient. The model_agreement row compares their bitstream means. Because a DC mean agrees whatever the loop's dynamics, the bench also prints both integrators' peaks and asks whether the transistors' peaks lie within the band of the model's peaks over inputs within ±0.1% FS of 0.25. At a DC input the loop runs a limit cycle whose peaks jump by up to 12% for a 0.01% FS change of input, which is why a single model run is not compared.
 
-AGREEMENT_FIGURES
+The agreement bench in the clean-clone CI of 0dc25d0 (core and comparator extracted, model with each corner's parameters from the same run) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistor mean
+     - model mean
+     - mean agreement
+     - integrator 1 peak, transistors / model band median
+     - integrator 2 peak, transistors / model band median
+     - peaks in the model's band
+   * - tt
+     - 0.24922
+     - 0.24925
+     - +0.0026% FS
+     - 314.1 / 334.1 mV (band -3.8 to +2.6%)
+     - 153.2 / 168.8 mV (band -11.3 to +3.3%)
+     - integrator 2 only
+   * - slow
+     - 0.24950
+     - 0.24926
+     - -0.0234% FS
+     - 294.7 / 278.4 mV (band -6.1 to +12.2%)
+     - 139.4 / 138.4 mV (band -5.1 to +10.0%)
+     - both
+   * - fast
+     - 0.24925
+     - 0.24933
+     - +0.0081% FS
+     - 448.9 / 444.2 mV (band -7.2 to +4.7%)
+     - 224.8 / 233.8 mV (band -7.2 to +5.4%)
+     - both
+
+The means agree within 0.03% FS at every corner, against the row's ±1.5%. At tt integrator 1's peak lies 6.0% below the model's band median, outside the band, and stays open as a design target in the project's pending list. Over the counted cycles both integrators' time means agree within 1 mV on integrator 1 at every corner, while the limit cycle's peak-to-peak differs from the model's by -5% at tt, +18% at slow and +6% at fast, so the gap reads as the DC limit cycle's pattern rather than an RC error (design notes, "Model against transistors at a DC input, from CI").
 
 A model whose integrator 1 RC is 10% high or low, or both integrators' 10% high or low, or integrator 2's 10% high, puts the transistors' peaks outside its band in the agreement tests, while its mean still agrees. A 10% error of integrator 2's RC alone toward a faster integrator is not shown by the peaks at a DC input, and that case stays listed in the tests.
 
@@ -124,7 +158,7 @@ Spectrum and input level
 
 .. image:: sndr_level.png
 
-The plots come from the model at fast, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there (``make spectra`` at commit 9c92919, plotted by ``doc/plot_datasheet.py``). The -6 dBFS tone at 24.9 kHz, the worst of the model bench's four tones at fast, gives 72.86 dB over 32,768 bits. The SNDR peaks at 74.13 dB at -3 dBFS and falls to 67.0 dB at -1 dBFS and 45.7 dB at full scale, where the loop overloads. It crosses 0 dB at -76.6 dBFS, so the dynamic range is 76.6 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
+The plots come from the model at slow, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 4 and 7 (``make spectra`` at commit 1ecf716 with documentation edits in the tree, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 45% clock duty is the worst of the model bench's twelve cases at slow in the clean-clone CI of 0dc25d0, and at -6 dBFS it gives 71.98 dB over 32,768 bits, the figure of the SNDR row. The third harmonic, at 22.0 kHz, sits at -89.0 dBFS, 83 dB below the tone. In 10 kHz windows the in-band noise is lowest near the resonator's notch, -96.5 dBFS from 60 to 80 kHz, against -84 to -90 dBFS from 10 to 60 kHz, which hold the harmonics, and -80 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 26 dB from 0.3 to 1.1 MHz, about 46 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.78 dB at -3 dBFS and falls to 70.3 dB at -2 dBFS, 65.1 dB at -1 dBFS and 44.5 dB at full scale, where the loop overloads. It crosses 0 dB at -78.2 dBFS, so the dynamic range is 78.2 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
 
 Overload
 --------

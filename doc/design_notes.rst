@@ -456,7 +456,7 @@ With the trim switches' n-well on the virtual grounds, the procedure's estimate 
 Model against transistors at a DC input, from CI
 ------------------------------------------------
 
-The agreement bench in the clean-clone CI of 0dc25d0 gave mean agreements of +0.0026, -0.0234 and +0.0081% FS at tt, slow and fast. Both transistor peaks lay inside the model's band at slow and fast, and integrator 2's at tt, but integrator 1's peak at tt, 314.1 mV, lay 6.4% below the band's median of 334.1 mV, outside the band of -3.8 to +2.6%.
+The agreement bench in the clean-clone CI of 0dc25d0 gave mean agreements of +0.0026, -0.0234 and +0.0081% FS at tt, slow and fast. Both transistor peaks lay inside the model's band at slow and fast, and integrator 2's at tt, but integrator 1's peak at tt, 314.1 mV, lay 6.0% below the band's median of 334.1 mV, outside the band of -3.8 to +2.6%.
 
 Integrator 1's peak on the model moves in proportion to its unity-gain frequency (±5% gave 313 and 341 mV at tt), so a 6% gap could be an RC error. It reads otherwise. A copy of the model's testbench that writes both states every 100 ps (a scratch run, not kept) was run on the three parameter files of that CI, and the states were set against the transistors' over the 128 counted cycles. The time means agree: integrator 1 105.8 against 105.1 mV at tt, 106.7 against 106.4 at slow and 105.2 against 104.2 at fast (the transistors' differential output has the opposite sign), and integrator 2 within 0.2 mV at slow and fast and 6.5 mV at tt. These means are set by the loop's coefficients. The peak-to-peak swings differ both ways: the transistors' integrator 1 swings 5% less than the model's at tt, 18% more at slow and 6% more at fast. An RC error would move the swing the same way at every corner. The shape of the limit cycle at a DC input, with the peaks it leaves, depends on the pattern that the loop locks into, and the band over 21 nearby inputs does not hold every pattern. The tt case stays in ``signoff/pending`` as a design target (agreement_peaks_tt).
 

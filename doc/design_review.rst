@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), a review of the later work (L1 to L6) and a review of the drawn core (D1 to D6), whose cases are entered here as they are taken up. This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), a review of the later work (L1 to L6) and a review of the drawn core (D1 to D6), whose six cases are all entered here. This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - Integrator 2 at 0.1 V per unit reached ±480 mV per side at RC 0.82 with +0.25 FS DC and clipped at the fast, hot, 1.08 V crossing.
      - serious
      - Integrator 2 carries 0.05 V per unit. The resonator T network is worth 2.49 MΩ.
-     - The modulator bench prints ``swing1_mv`` and ``swing2_mv``. The crossing runs, including the whole modulator at ff, 85 C and 1.08 V, are in ``doc/crossings.rst`` (``make crossings``). A model test with clipping is pending.
+     - The modulator bench prints ``swing1_mv`` and ``swing2_mv``. The crossing runs, including the whole modulator at ff, 85 C and 1.08 V, are in ``doc/crossings.rst`` (``make crossings``). ``tests/test_overload.py`` runs the model at 1.2 FS with both swings at 1 V and checks that both integrators sit clipped from then on, and ``make overload`` finds where integrator 2 starts to clip at each corner (0.99 to 1.00 FS, overload document).
    * - DR3
      - The SNDR margin was taken from the best tone. At the worst tone, 20 µVrms gives 69.3 to 69.9 dB.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - Inputs near full scale overload the single-bit loop.
      - minor
      - Full scale stays the DAC level. The stable input range and the recovery from a 1.2 FS step go in the datasheet.
-     - Overload bench, pending.
+     - ``make overload`` (model at tt, slow and fast after trim): stable range 0.97 FS at every corner, recovery from a 1.2 FS step within 20, 18 and 51 cycles. The overload document and the datasheet's Overload section hold the figures and what a user sees above full scale.
    * - R1
      - The trim capture can't tell loop delay from RC error. A part at 0.65 T with nominal RC gives the pulse response 1.876, 2.95, 3.95, which a loop at 0.60 T with RC1 = 0.976 and RC2 = 0.926 also gives, scaled by 1.106. A procedure that assumes 0.60 T then leaves integrator 2 about 7% low.
      - serious
@@ -127,6 +127,11 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - serious
      - Captures of 65,536 bits with a -12 dBFS tone at 100 kHz, which gave the lowest spread of the stimuli tried, and integrator 2 moved from code 8 to code 31 between them, four times integrator 1's step. The fit lets each op-amp pole follow the code. On model captures with the extracted op-amps, 30 seeds a corner gave at most 0.68% on rc1 and 1.44% on rc2 at 3 sigma, and every picked code pair left both unity-gain frequencies within ±2% (commit 357e97a). An earlier fit that held each pole from one code to the other gave 2.7 to 3.2% and 4.2 to 5.1% from a common bias of -2.3 to -2.8% (design notes).
      - ``make trim-montecarlo`` (30 seeds a corner on the model), ``tests/test_trim.py``, the two trimmed rows.
+   * - L3
+     - The agreement row cannot fail: a stable single-bit loop's DC mean is the input over the DAC level whatever its dynamics. Models with RC -20%, delay 0.65 T, K0 +30% or no resonator all agreed within 0.1% FS.
+     - serious
+     - The locked row stays. The agreement bench also prints both integrators' peaks from the transistors and from the model, and asks whether each transistor peak lies within the band of the model's peaks over 21 inputs within ±0.1% FS of +0.25 FS, because a DC input's limit cycle makes a single run's peaks jump by up to 12%. In the clean-clone CI of 0dc25d0 the means agreed within 0.03% FS at every corner, and every peak lay inside its band except integrator 1's at tt, 6.0% below the band's median (design target ``agreement_peaks_tt`` in ``signoff/pending``, design notes).
+     - ``model_agreement`` row (agreement bench at tt, slow and fast). ``tests/test_agreement.py``: models with integrator 1's RC 10% high or low, integrator 2's 10% high and both 10% high or low put the stand-in's peaks outside their band. The model with integrator 2's RC 10% low does not, and stays in as a listed miss (``agreement_peaks_rc2`` in ``signoff/pending``).
    * - L4
      - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.
      - serious
