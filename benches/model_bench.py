@@ -23,12 +23,10 @@ def main():
 
         # Block simulations and the trim procedure on model captures
         print("model: block simulations", flush=True)
-        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
-        estimate = corner.trim_from_model(runs, figures, folder)
+        figures, estimate, _ = corner.trimmed(runs, folder)
         codes = (estimate.trim1, estimate.trim2)
 
         # Four tones at three duties, at the picked codes
-        runs.integrators(*codes)
 
         def record(tone, duty):
             tone_bin = spectrum.coherent_bin(tone, RECORD)

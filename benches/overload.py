@@ -128,10 +128,9 @@ def main():
 
         # Block simulations and the trim procedure on model captures
         print("overload: block simulations", flush=True)
-        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
-        estimate = corner.trim_from_model(runs, figures, folder)
+        figures, estimate, integrators = corner.trimmed(runs, folder)
         codes = (estimate.trim1, estimate.trim2)
-        runner = Runner(figures, runs.integrators(*codes), Path(folder) / "overload")
+        runner = Runner(figures, integrators, Path(folder) / "overload")
 
         # DC inputs from 0.5 FS up, two model runs at a time
         levels = sorted(set(overload.SWEEP_LEVELS) | set(overload.ABOVE_FULL_SCALE))

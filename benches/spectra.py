@@ -51,12 +51,10 @@ def main():
 
         # Block simulations and the trim procedure on model captures
         print("spectra: block simulations", flush=True)
-        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
-        estimate = corner.trim_from_model(runs, figures, folder)
+        figures, estimate, _ = corner.trimmed(runs, folder)
         codes = (estimate.trim1, estimate.trim2)
 
         # One tone at every level, at the picked codes
-        runs.integrators(*codes)
         tone_bin = spectrum.coherent_bin(TONE_HZ, model_bench.RECORD)
         frequency = tone_bin / (model_bench.RECORD * loop.PERIOD)
         amplitudes = sorted({10 ** (level / 20) for level in LEVELS_DBFS} | {model_bench.AMPLITUDE})

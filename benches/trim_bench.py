@@ -17,13 +17,8 @@ def main():
 
         # Block simulations of this corner
         print("trim: block simulations", flush=True)
-        figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
-
-        # Codes from two model captures
-        estimate = corner.trim_from_model(runs, figures, folder)
-
-        # Both integrators on transistors at the picked codes
-        ugf1, ugf2, _, _ = runs.integrators(estimate.trim1, estimate.trim2)
+        # Codes from two model captures, then both integrators on transistors at the picked codes
+        _, estimate, (ugf1, ugf2, _, _) = corner.trimmed(runs, folder)
     except (blocks.BlockError, ModelError, trim.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - L4
      - CI time: fifteen whole-modulator transients, the trim and model benches at three corners and the trim fault come to more than 30 minutes on 8 cores.
      - serious
-     - Partly repaired. The tests run beside the sign-off, the trim and model benches run their block simulations and model records three at a time, and the op-amp, PSRR and noise benches converge directly instead of through gmin stepping (the Miller-cap fault no longer runs into the 30-minute time-out). The clean-clone CI of 1c723b0 took 1854 s, before the last of these, with the fifteen modulator transients at 594 to 755 s each with eight at once, most of the CPU time. The clean-clone CI of 2839c7e took 1505 s and 176 CPU-minutes, with the same transients at 517 to 593 s, so the host's load moves the wall time by several minutes. Merged fingers gained about 10% on them and moved a timestep stop into one deck, so they were taken back (design notes).
+     - Partly repaired. The tests run beside the sign-off, the trim and model benches run their block simulations and model records three at a time, and the op-amp, PSRR and noise benches converge directly instead of through gmin stepping (the Miller-cap fault no longer runs into the 30-minute time-out). The clean-clone CI of 1c723b0 took 1854 s, before the last of these, with the fifteen modulator transients at 594 to 755 s each with eight at once, most of the CPU time. The clean-clone CI of 2839c7e took 1505 s and 176 CPU-minutes, with the same transients at 517 to 593 s, so the host's load moves the wall time by several minutes. Merged fingers gained about 10% on them and moved a timestep stop into one deck, so they were taken back (design notes). With the agreement bench's three transients added, the project's CI of 0dc25d0 took 1319 s (case D6).
      - CI wall time printed by ``.ci/run``. ``modulator_time`` in ``signoff/pending``.
    * - D1
      - Five of the fifteen extracted-core modulator decks stopped with a timestep too small in the first step after a rising clock edge, the same five at the same times in two CI runs.
@@ -152,3 +152,28 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - minor
      - See C2. The extracted CMFB margin is 61.5 degrees at fast.
      - ``opamp1_cmfb_phase_margin`` on the extracted opamp1.
+   * - D2
+     - The bias bench ramped VDD in 10 µs only, and at tt and fast the currents settled before VDD reached 90%, so the row printed 0. Runs with other ramps all started: at slow 1.68 µs after 100 ns, 1.64 µs after 1 µs, 1.27 µs after 10 µs and 0 after 1 ms.
+     - minor
+     - The bias bench takes the ramp as a parameter and runs 30 µs past it. The row runs at 100 ns, the worst ramp found: 1.04, 1.68 and 0.87 µs at tt, slow and fast in the clean-clone CI of 0dc25d0. ``make crossings`` also runs a 1 ms ramp at each crossing (``bias_ramp_1m`` in the crossing table).
+     - ``bias_startup`` row at tt, slow and fast, and the crossing table.
+   * - D3
+     - values.csv of the models configuration labels every row "schematic", although its run folders simulate the extracted opamp1, network1, trim_bank1 and comparator, while the analog configurations label theirs "layout".
+     - minor
+     - Checked: in the clean-clone CIs of 209bf4b and 0dc25d0 every row of ``signoff/mudlin.toml`` is labelled "schematic" and printed "met on the schematic", while each run folder's cells.spice holds those four cells as Magic extracted them with their wiring capacitors. The signoff command is not changed. The case stands in ``signoff/pending`` as ``netlist_label``, a row whose reason starts with 'tool:', and the source column of the results table, which ``doc/write_results.py`` takes from its own table of each bench's netlists, says which rows read the extracted cells.
+     - ``signoff/pending`` (``netlist_label``), the results table in the README and the datasheet.
+   * - D4
+     - The n-well of the trim PMOS switches sits on the virtual ground (1711 µm² and 243 µm of perimeter a bank) and is not in the capacitance-only extraction.
+     - minor
+     - ``spice/trim_well1.sp`` estimates it from the kit's isolbox junction (ddnwpsub), as the kit has no plain n-well diode: 181 fF a side at tt, 163 fF at slow and 182 fF at fast, with 0.013 pA of leakage at 27 C and 31 pA at 85 C. One instance sits on each virtual ground in integrator1, the op-amp benches' fixture and the core bench. opamp1's phase margin at fast rose from 57.3 to 58.0 degrees and the core's from 57.2 to 57.9 degrees, the CMFB margin moved by less than 0.1 degree and the gain and GBW did not change (hand runs, design notes). The CI of 0dc25d0 gave 57.97 degrees (opamp1) and 57.85 degrees (core) at fast.
+     - opamp1 rows and ``core_phase_margin`` in ``signoff/core.toml``.
+   * - D5
+     - layout/mudlin_layout.py drew four cells and the integrator1 placement in about 1,500 lines.
+     - minor
+     - ``layout/drawing.py`` holds the shared helpers, and comparator.py, network1.py, trim_bank1.py, opamp1.py and integrator1.py draw one cell each, called by ``layout/build.py``. The built GDS held the same shapes as before the split (compared cell by cell), and the four planted fault patches were rebased on the new files.
+     - ``make layout``, ``signoff/core.toml`` and ``signoff/comparator.toml`` (DRC and LVS of every drawn cell).
+   * - D6
+     - CI time: the fifteen whole-modulator decks took 400 to 540 s each with eight at once, and the agreement bench adds three more. The extracted opamp1 carries 121 transistor instances against 24 in its schematic, because the extraction makes one device a finger.
+     - minor
+     - Merged fingers were tried first (tally 121 to 24 devices on opamp1, 34 to 25 on trim_bank1 and 34 to 27 on the comparator, 373 to 251 PSP instances a modulator deck). They gained about 10% on the transients and one deck stopped, so they were taken back, and the tally stands in the design notes. The agreement transient runs 12 µs (64 cycles of start-up and 128 counted) against the modulator bench's 20 µs, and the comparator bench, which every command bench runs first, caps its step at 50 ps instead of a fixed 10 ps, four times faster with delays within 15 ps. The project's CI of 0dc25d0 took 1319 s with the three agreement transients added and failed only on a pending row that the crossed-bits fault no longer needed (design notes). In a clean-clone run of the same commit the fifteen modulator decks took 541 to 605 s and the agreement transients 310 to 334 s of analysis, eight at once; its CPU tally was not printed, because .ci/run stops at a failed check before the tally.
+     - CI wall time and CPU tally printed by ``.ci/run``.

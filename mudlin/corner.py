@@ -181,3 +181,13 @@ def trim_from_model(runs, figures, folder, seeds=(1, 2), phase_rad=0.0):
     print(f"corner: trim procedure gives rc1 {estimate.rc1:.4f}, rc2 {estimate.rc2:.4f}, "
           f"delay {estimate.delay:.4f} T, codes {estimate.trim1} and {estimate.trim2}", flush=True)
     return estimate
+
+
+def trimmed(runs, folder):
+    """Block simulations at the capture codes, the trim procedure on two model captures, and
+    both integrators at the picked codes: the figures, the estimate and those integrators."""
+    from mudlin import trim
+
+    figures = runs.figures((trim.CAPTURE_A_CODES, trim.CAPTURE_B_CODES))
+    estimate = trim_from_model(runs, figures, folder)
+    return figures, estimate, runs.integrators(estimate.trim1, estimate.trim2)

@@ -93,8 +93,9 @@ CI runs `.ci/run`, which installs what it needs, calls `make check` and prints t
 | folder | holds |
 |---|---|
 | `spice/` | one subcircuit a file: the leaves and the levels above (integrator1, integrator2, mudlin) |
-| `benches/` | one ngspice deck a bench |
-| `mudlin/` | Python: loop coefficients and component values, bitstream mean |
+| `benches/` | one ngspice deck a bench, the Python command benches (trim, model, agreement, spectra, overload, trim Monte Carlo) and the crossing runner |
+| `mudlin/` | Python: loop coefficients and component values, bitstream mean, the model's runner and its parameters from block simulations, the trim procedure, SNDR, and the agreement and overload figures |
+| `model/` | the real-number SystemVerilog model of the loop and its Icarus testbench |
 | `layout/` | the klayout.db scripts that draw the core and the comparator, one file a cell, one for the integrator1 placement and one of shared helpers |
 | `signoff/` | `mudlin.toml` (kind models), `core.toml` and `comparator.toml` (kind analog), their locked limits, and `pending` |
 | `tests/` | pytest tests, `faults/` with planted faults |
