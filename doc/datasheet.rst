@@ -113,7 +113,7 @@ Model and transistors
 
 The SNDR rows come from the real-number SystemVerilog model (``model/``), which takes each corner's op-amp gains, integrator unity-gain frequencies and lags, comparator and DAC delays, swings and noise from block simulations of the extracted core in the same run. The agreement bench runs the whole modulator on transistors at +0.25 FS DC with both codes at 16 for 12 µs, and the model with that corner's parameters over the same 64 cycles of start-up and 128 counted cycles, without noise or comparator offset, which the transistors of one corner don't have in a transient. The model_agreement row compares their bitstream means. Because a DC mean agrees whatever the loop's dynamics, the bench also prints both integrators' peaks and asks whether the transistors' peaks lie within the band of the model's peaks over inputs within ±0.1% FS of 0.25. At a DC input the loop runs a limit cycle whose peaks jump by up to 12% for a 0.01% FS change of input, which is why a single model run is not compared.
 
-The agreement bench in the clean-clone CI of 0dc25d0 (core and comparator extracted, model with each corner's parameters from the same run) gave:
+The agreement bench in the clean-clone CIs of 0dc25d0 and 67346e4 (core and comparator extracted, model with each corner's parameters from the same run) gave the same figures:
 
 .. list-table::
    :header-rows: 1

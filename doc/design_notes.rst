@@ -464,3 +464,8 @@ Model bench time
 ----------------
 
 The model bench ran in 217 s of CPU and 90 s of wall time at slow, alone on the machine with its three block runs at once (``benches/model_bench.py`` rerun by hand on the slow header and netlist of the clean-clone CI of 0dc25d0). That is within the plan's 8 minutes of one thread at one corner, and under the 5 minutes that signoff/pending held it to, against 5 min 1 s at commit cff33f5. Its comparator bench, which it runs first, is four times faster since the step change above, and gave the same 71.978 dB. The model_bench_time row is removed.
+
+CI time and CPU tally with every bench
+--------------------------------------
+
+A clean clone of 67346e4, with ../shared beside it and an empty HOME, ran ``.ci/run`` green in 1530 s of wall time on 8 cores. The run's CPU tally was 171 min 17 s of user time and 43 s of system time. The fifteen modulator decks took 462 to 569 s of analysis each, eight at once beside the tests, the three agreement transients 289 to 310 s, the spec check 1329 s and the faults check 151 s, and the pytest tests (140 passed, one listed miss) ran beside the sign-off in 211 s. Before the agreement bench, the clean-clone CI of 209bf4b took 1356 s and 159 CPU-minutes, so the three agreement transients and the agreement bench's 21 model runs a corner added 174 s of wall time and 13 CPU-minutes after the comparator bench's step change. The plan's estimate was about 150 CPU-minutes at 5 minutes a transient. Every figure came out as in the clean-clone run of 0dc25d0, whose decks took 541 to 605 s and whose wall time came to about 1650 s.
