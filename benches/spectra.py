@@ -12,12 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from benches import model_bench
-from mudlin import blocks, corner, loop, spectrum, trim
+from mudlin import blocks, corner, spectrum, trim
 from mudlin.model import ModelError
-
-# Worst tone and duty of the model bench in the clean-clone CI of 0dc25d0 (slow, 71.98 dB)
-TONE_HZ = model_bench.TONES_HZ[0]
-DUTY = 0.45
 
 LEVELS_DBFS = tuple(range(-80, 1, 5)) + (-3, -2, -1)
 
@@ -54,16 +50,19 @@ def main():
         figures, estimate, _ = corner.trimmed(runs, folder)
         codes = (estimate.trim1, estimate.trim2)
 
-        # One tone at every level, at the picked codes
-        tone_bin = spectrum.coherent_bin(TONE_HZ, model_bench.RECORD)
-        frequency = tone_bin / (model_bench.RECORD * loop.PERIOD)
+        # The model bench's worst tone and duty at this corner
+        _, frequency, duty = min(model_bench.every_case(runs, figures, codes, folder))
+        tone_bin = spectrum.coherent_bin(frequency, model_bench.RECORD)
+        print(f"spectra: worst case {frequency / 1e3:.2f} kHz at {100 * duty:.0f}% duty", flush=True)
+
+        # That tone at every level, at the picked codes
         amplitudes = sorted({10 ** (level / 20) for level in LEVELS_DBFS} | {model_bench.AMPLITUDE})
 
         def record(amplitude):
             level = 20 * math.log10(amplitude)
             bits, summary = corner.model_record(
                 runs, figures, codes, model_bench.RECORD, seed=tone_bin, folder=folder / f"level_{level:.2f}",
-                duty=DUTY, amplitude=amplitude, frequency_hz=frequency)
+                duty=duty, amplitude=amplitude, frequency_hz=frequency)
             sndr = spectrum.sndr(bits, tone_bin)
             print(f"spectra: {level:+.2f} dBFS at {frequency / 1e3:.2f} kHz: {sndr:.2f} dB, "
                   f"peak x1 {summary.get('peak_x1_v', float('nan')):.3f} V, "
@@ -88,7 +87,7 @@ def main():
     write_bits(folder / "spectrum_bits.txt", half_bits)
     (folder / "spectrum_record.txt").write_text(
         f"corner = {corner_name}\ntone_bin = {tone_bin}\ntone_hz = {frequency:.6f}\n"
-        f"duty = {DUTY}\namplitude = {model_bench.AMPLITUDE}\nlevel_dbfs = {half_level:.4f}\nseed = {tone_bin}\n"
+        f"duty = {duty}\namplitude = {model_bench.AMPLITUDE}\nlevel_dbfs = {half_level:.4f}\nseed = {tone_bin}\n"
         f"trim1 = {codes[0]}\ntrim2 = {codes[1]}\n")
     lines = [f"{level:.4f} {value:.4f}\n" for level, value in zip(levels, values)]
     (folder / "sndr_level.txt").write_text("# level_dbfs sndr_db\n" + "".join(lines))
