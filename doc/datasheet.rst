@@ -158,7 +158,7 @@ Spectrum and input level
 
 .. image:: sndr_level.png
 
-The plots come from the model at slow, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 4 and 7 (``make spectra`` at commit 1ecf716 with documentation edits in the tree, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 45% clock duty is the worst of the model bench's twelve cases at slow in the clean-clone CI of 0dc25d0, and at -6 dBFS it gives 71.98 dB over 32,768 bits, the figure of the SNDR row. The third harmonic, at 22.0 kHz, sits at -89.0 dBFS, 83 dB below the tone. In 10 kHz windows the in-band noise is lowest near the resonator's notch, -96.5 dBFS from 60 to 80 kHz, against -84 to -90 dBFS from 10 to 60 kHz, which hold the harmonics, and -80 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 26 dB from 0.3 to 1.1 MHz, about 46 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.78 dB at -3 dBFS and falls to 70.3 dB at -2 dBFS, 65.1 dB at -1 dBFS and 44.5 dB at full scale, where the loop overloads. It crosses 0 dB at -78.2 dBFS, so the dynamic range is 78.2 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
+The plots come from the model at slow, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 4 and 7 (``make spectra`` at commit 6167d63 with the pending list edited in the tree, which picks the model bench's worst tone and duty itself, and at 1ecf716 with the same figures, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 45% clock duty is the worst of the model bench's twelve cases at slow in the clean-clone CI of 0dc25d0, and at -6 dBFS it gives 71.98 dB over 32,768 bits, the figure of the SNDR row. For the same tone and record, the model with ideal blocks gives 72.10 dB of SQNR with its whole loop delay at the design delay of 0.64 T and 73.57 dB at 0.5 T (hand runs of the model at commit d41ebee). The .noise estimate at slow, 8.62 µVrms, alone allows 80.2 dB for a -6 dBFS tone, so the budget gives 71.5 to 72.7 dB over that span of delays, and the model's 71.98 dB lies within it. The third harmonic, at 22.0 kHz, sits at -89.0 dBFS, 83 dB below the tone. In 10 kHz windows the in-band noise is lowest near the resonator's notch, -96.5 dBFS from 60 to 80 kHz, against -84 to -90 dBFS from 10 to 60 kHz, which hold the harmonics, and -80 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 26 dB from 0.3 to 1.1 MHz, about 46 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.78 dB at -3 dBFS and falls to 70.3 dB at -2 dBFS, 65.1 dB at -1 dBFS and 44.5 dB at full scale, where the loop overloads. It crosses 0 dB at -78.2 dBFS, so the dynamic range is 78.2 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
 
 Overload
 --------

@@ -63,7 +63,7 @@ These figures are not rows of the specification, so they are kept here by hand w
 | whole-modulator analysis time at tt (s) | 300 (plan budget) | 561 | | | extracted, the tt deck of the clean-clone CI of 0dc25d0, with 541 to 605 s over the fifteen decks eight at once beside the tests; listed in `signoff/pending` |
 | trim codes that the procedure picks, integrator 1 and 2 | | 13, 15 | 4, 7 | 23, 25 | trim bench, clean-clone CI of 0dc25d0 |
 | worst SNDR tone and clock duty after trim, -6 dBFS | | 7.3 kHz, 55% | 7.3 kHz, 45% | 24.9 kHz, 55% | model, clean-clone CI of 0dc25d0 |
-| peak SNDR and dynamic range after trim, worst case of the SNDR row | | | 73.78 dB at -3 dBFS, DR 78.2 dB | | model, `make spectra` at commit 1ecf716 (slow, 7.3 kHz, 45% duty) |
+| peak SNDR and dynamic range after trim, worst case of the SNDR row | | | 73.78 dB at -3 dBFS, DR 78.2 dB | | model, `make spectra` at commit 6167d63 with the pending list edited in the tree, and at 1ecf716 with the same figures (slow, 7.3 kHz, 45% duty) |
 | integrator 1 and 2 peaks at +0.25 FS DC, transistors against the model's band median (%) | inside the model's band (project check) | -6.0 (outside), -9.2 | +5.9, +0.7 | +1.1, -3.8 | agreement bench, extracted core and comparator against the model, clean-clone CI of 0dc25d0; tt integrator 1 listed in `signoff/pending` |
 | model bench CPU time at slow (s) | 480 (plan budget, one thread at one corner) | | 217 | | `benches/model_bench.py` rerun alone on the slow run folder of the clean-clone CI of 0dc25d0 (90 s of wall time) |
 | trim RC estimate over 30 seeds of model captures, 3 sigma (%) | 2 (design target) | 0.38 (rc1), 1.13 (rc2) | 0.68, 0.89 | 0.57, 1.44 | model captures, `make trim-montecarlo` at commit 357e97a, every picked code within ±2% (trim Monte Carlo document) |
