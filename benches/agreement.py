@@ -17,8 +17,12 @@ TRANSIENT_TIMEOUT_S = 1500
 
 def main():
     try:
-        header, netlist, folder = blocks.signoff_environment()
         high = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"agreement: SIGNOFF_VDD is missing or not a number ({error})", file=sys.stderr)
+        return 1
+    try:
+        header, netlist, folder = blocks.signoff_environment()
         runs = corner.Corner(header, netlist, folder)
 
         # Start the whole modulator while the block simulations and the model run
@@ -34,9 +38,6 @@ def main():
             band = agreement.peak_band(parameters, folder / "model_band")
             transient.result()
         transistors = agreement.transistor_record(folder / "modulator", high)
-    except (KeyError, ValueError) as error:
-        print(f"agreement: SIGNOFF_VDD is missing or not a number ({error})", file=sys.stderr)
-        return 1
     except (blocks.BlockError, ModelError, bitstream.BitstreamError, agreement.AgreementError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
