@@ -469,3 +469,5 @@ CI time and CPU tally with every bench
 --------------------------------------
 
 A clean clone of 67346e4, with ../shared beside it and an empty HOME, ran ``.ci/run`` green in 1530 s of wall time on 8 cores. The run's CPU tally was 171 min 17 s of user time and 43 s of system time. The fifteen modulator decks took 462 to 569 s of analysis each, eight at once beside the tests, the three agreement transients 289 to 310 s, the spec check 1329 s and the faults check 151 s, and the pytest tests (140 passed, one listed miss) ran beside the sign-off in 211 s. Before the agreement bench, the clean-clone CI of 209bf4b took 1356 s and 159 CPU-minutes, so the three agreement transients and the agreement bench's 21 model runs a corner added 174 s of wall time and 13 CPU-minutes after the comparator bench's step change. The plan's estimate was about 150 CPU-minutes at 5 minutes a transient. Every figure came out as in the clean-clone run of 0dc25d0, whose decks took 541 to 605 s and whose wall time came to about 1650 s.
+
+A clean clone of 3b0bd3e, the final tree of the issue, ran green in 1786 s with a tally of 199 min 8 s of user time and 51 s of system time, and gave every figure and verdict of the run of 67346e4. Its modulator decks took 580 to 654 s and its agreement transients 333 to 370 s, 14 to 25% longer for the same netlists, and the pytest tests took 281 s against 211 s. The same work has now taken 1530 to 1786 s in clean clones, so CI is within its 30 minutes with a margin of minutes only, and the whole-modulator transient remains the lever (modulator_time in the pending list).

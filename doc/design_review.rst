@@ -175,5 +175,5 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - D6
      - CI time: the fifteen whole-modulator decks took 400 to 540 s each with eight at once, and the agreement bench adds three more. The extracted opamp1 carries 121 transistor instances against 24 in its schematic, because the extraction makes one device a finger.
      - minor
-     - Merged fingers were tried first (tally 121 to 24 devices on opamp1, 34 to 25 on trim_bank1 and 34 to 27 on the comparator, 373 to 251 PSP instances a modulator deck). They gained about 10% on the transients and one deck stopped, so they were taken back, and the tally stands in the design notes. The agreement transient runs 12 µs (64 cycles of start-up and 128 counted) against the modulator bench's 20 µs, and the comparator bench, which every command bench runs first, caps its step at 50 ps instead of a fixed 10 ps, four times faster with delays within 15 ps. The project's CI of 0dc25d0 took 1319 s with the three agreement transients added and failed only on a pending row that the crossed-bits fault no longer needed (design notes). In a clean-clone run of the same commit the fifteen modulator decks took 541 to 605 s and the agreement transients 310 to 334 s of analysis, eight at once; its CPU tally was not printed, because .ci/run stops at a failed check before the tally. A clean clone of 67346e4 with an empty HOME ran green in 1530 s of wall time and 171 min 17 s of user CPU time plus 43 s of system time, with the modulator decks at 462 to 569 s and the agreement transients at 289 to 310 s, and ended SIGNOFF PASS on all three configurations.
+     - Merged fingers were tried first (tally 121 to 24 devices on opamp1, 34 to 25 on trim_bank1 and 34 to 27 on the comparator, 373 to 251 PSP instances a modulator deck). They gained about 10% on the transients and one deck stopped, so they were taken back, and the tally stands in the design notes. The agreement transient runs 12 µs (64 cycles of start-up and 128 counted) against the modulator bench's 20 µs, and the comparator bench, which every command bench runs first, caps its step at 50 ps instead of a fixed 10 ps, four times faster with delays within 15 ps. The project's CI of 0dc25d0 took 1319 s with the three agreement transients added and failed only on a pending row that the crossed-bits fault no longer needed (design notes). In a clean-clone run of the same commit the fifteen modulator decks took 541 to 605 s and the agreement transients 310 to 334 s of analysis, eight at once; its CPU tally was not printed, because .ci/run stops at a failed check before the tally. A clean clone of 67346e4 with an empty HOME ran green in 1530 s of wall time and 171 min 17 s of user CPU time plus 43 s of system time, with the modulator decks at 462 to 569 s and the agreement transients at 289 to 310 s, and ended SIGNOFF PASS on all three configurations. A clean clone of 3b0bd3e gave the same figures in 1786 s and 200 CPU-minutes, with the decks at 580 to 654 s, so the 30 minutes hold with a margin of minutes.
      - CI wall time and CPU tally printed by ``.ci/run``.
