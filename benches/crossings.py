@@ -55,8 +55,8 @@ def write_config(folder, crossing, settings, project, limits):
     corner = {"name": crossing, **settings, "params": {"vrefp": 1.0, "vrefn": 0.0}}
     rows = []
     for row in limits.get("spec", []) + project.get("spec", []):
-        # The crossing sets the supply, so rows swept over it are left to the locked corners
-        if row.get("stretch") or row.get("samples") or "vdd" in row.get("at", {}):
+        # The crossing sets the supply and temperature, so rows swept over them are left to the locked corners
+        if row.get("stretch") or row.get("samples") or {"vdd", "temp"} & set(row.get("at", {})):
             continue
         rows.append({key: value for key, value in row.items() if key not in ("corners", "reason")})
     lines = ["kind = \"models\"", "kit = \"ihp-sg13g2\"", f"name = \"crossing_{crossing}\"", ""]

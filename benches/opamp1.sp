@@ -16,12 +16,16 @@ VRES res_source 0 {vdd/2}
 RRESP res_source resp 100
 RRESN res_source resn 100
 
-* opamp1, loop broken at its outputs
-XAMP1 vdd 0 sumn sump aop aon ib1 cms1 cmg1 opamp1
+* opamp1, loop broken at its outputs and at its input gates
+XAMP1 vdd 0 gn gp aop aon ib1 cms1 cmg1 opamp1
 VIP outp aop DC 0 AC 0
 VIN outn aon DC 0 AC 0 180
 IIP 0 outp DC 0 AC 0
 IIN 0 outn DC 0 AC 0 180
+VGP gp sump DC 0 AC 0
+VGN gn sumn DC 0 AC 0 180
+IGP 0 gp DC 0 AC 0
+IGN 0 gn DC 0 AC 0 180
 
 * Common-mode loop broken between the sense and CMFB gate ports
 VCM cmg1 cms1 DC 0 AC 0
@@ -33,7 +37,8 @@ XAMP2 vdd 0 s2n s2p x2p x2n ib2 cm2 cm2 opamp2
 * Start the broken loops near their solution
 .nodeset v(aop)={vdd/2} v(aon)={vdd/2} v(cmg1)={vdd/2} v(cms1)={vdd/2} v(cm2)={vdd/2}
 
-.save v(vdd) v(aop) v(aon) v(outp) v(outn) v(sump) v(sumn) i(vip) i(vin) v(cmg1) v(cms1) i(vcm)
+.save v(vdd) v(aop) v(aon) v(outp) v(outn) v(sump) v(sumn) v(gp) v(gn) i(vip) i(vin) i(vgp) i(vgn)
++ v(cmg1) v(cms1) i(vcm)
 
 .control
 * Skip the transient operating point
@@ -60,18 +65,26 @@ foreach code 0 31
     let cm_error = 1000 * ((v(outp) + v(outn)) / 2 - v(vdd) / 2)
     set opplot = $curplot
 
-    * Measure the open-loop gain at the pins, driven from the input
-    alter @vinp[acmag] = 0.5
-    alter @vinn[acmag] = 0.5
+    * Inject a differential voltage at the input gates
+    alter @vgp[acmag] = 0.5
+    alter @vgn[acmag] = 0.5
     ac dec 20 1 10g
-    let aol = (v(aop) - v(aon)) / (v(sumn) - v(sump))
-    let aol_db = db(aol)
-    let gain = aol_db[0]
-    let gbw = -1
-    meas ac gbw when aol_db = 0 cross = 1
-    set aplot = $curplot
-    alter @vinp[acmag] = 0
-    alter @vinn[acmag] = 0
+    let tvg = -(v(sump) - v(sumn)) / (v(gp) - v(gn))
+    set gvplot = $curplot
+    alter @vgp[acmag] = 0
+    alter @vgn[acmag] = 0
+
+    * Inject a differential current at the input gates
+    alter @igp[acmag] = 0.5
+    alter @ign[acmag] = 0.5
+    ac dec 20 1 10g
+    let idg = i(vgn) - i(vgp)
+    let tig = -idg / (idg + 1)
+    let tvg = {$gvplot}.tvg
+    let gate_loop = (tvg * tig - 1) / (tvg + tig + 2)
+    set gplot = $curplot
+    alter @igp[acmag] = 0
+    alter @ign[acmag] = 0
 
     * Inject a differential voltage
     alter @vip[acmag] = 0.5
@@ -88,6 +101,15 @@ foreach code 0 31
     ac dec 20 1 10g
     let idm = i(vin) - i(vip)
     let ti = -idm / (idm + 1)
+
+    * Divide the gate return ratio by the feedback factor, read here with the outputs driven and the input
+    * quiet. The gain from a driven input would count C1's current from the summing node into the output.
+    let feedback = (v(sump) - v(sumn)) / (v(outp) - v(outn))
+    let aol = {$gplot}.gate_loop / feedback
+    let aol_db = db(aol)
+    let gain = aol_db[0]
+    let gbw = -1
+    meas ac gbw when aol_db = 0 fall = 1
     let tv = {$dmplot}.tv
     let loop = (tv * ti - 1) / (tv + ti + 2)
     let loop_db = db(loop)
@@ -128,8 +150,8 @@ foreach code 0 31
     end
     let cmpm = 180 + phase_fcm
     alter @icm[acmag] = 0
-    let gain = {$aplot}.gain
-    let gbw = {$aplot}.gbw
+    let gain = {$tiplot}.gain
+    let gbw = {$tiplot}.gbw
     let fc = {$tiplot}.fc
     let phase_fc = {$tiplot}.phase_fc
     let pm = {$tiplot}.pm

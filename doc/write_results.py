@@ -58,6 +58,8 @@ SHORT = {
     ("mudlin", "opamp1_gbw_supply"): "opamp1 unity-gain frequency at VDD 1.08 and 1.32 V",
     ("mudlin", "opamp1_phase_margin_supply"): "opamp1 phase margin at VDD 1.08 and 1.32 V",
     ("mudlin", "opamp1_cmfb_phase_margin_supply"): "opamp1 common-mode loop phase margin at VDD 1.08 and 1.32 V",
+    ("mudlin", "opamp1_gbw_temperature"): "opamp1 unity-gain frequency at 27 and 85 C",
+    ("mudlin", "opamp1_gbw_crossings"): "opamp1 unity-gain frequency at 27 and 85 C, VDD 1.08 and 1.32 V",
     ("core", "core_phase_margin"): "opamp1 loop phase margin in integrator 1, drawn core alone",
     ("comparator", "comparator_decision"): "comparator decision time for 1 mV, comparator alone",
 }
