@@ -12,7 +12,9 @@ OPAMP1_NMOS_ROWS = [
     (("XMB", ("VSS", "IBIAS", "IBIAS")), ("XMCT", ("VSS", "IBIAS", "CT")), (10.0, 2.0, 1), (10.0, 2.0, 2)),
     (("XMTa", ("VSS", "IBIAS", "TAIL")), ("XMTb", ("VSS", "IBIAS", "TAIL")), (10.0, 2.0, 4), (10.0, 2.0, 4)),
     "pair",
-    (("XM9", ("VSS", "IBIAS", "OUTP")), ("XM10", ("VSS", "IBIAS", "OUTN")), (20.0, 4.0, 8), (20.0, 4.0, 8)),
+    # M9 and M10 take two rows, because 14 fingers of 4 um are wider than half the cell
+    (("XM9a", ("VSS", "IBIAS", "OUTP")), ("XM10a", ("VSS", "IBIAS", "OUTN")), (20.0, 4.0, 7), (20.0, 4.0, 7)),
+    (("XM9b", ("VSS", "IBIAS", "OUTP")), ("XM10b", ("VSS", "IBIAS", "OUTN")), (20.0, 4.0, 7), (20.0, 4.0, 7)),
     (("XMC1", ("CT", "CMG", "CMC")), ("XMC2", ("CT", "REF", "CD")), (10.0, 1.0, 1), (10.0, 1.0, 1)),
     (("XMBP", ("VSS", "IBIAS", "RT")), ("XMRC", ("RT", "GR", "PB")), (10.0, 2.0, 1), (2.0, 2.0, 1)),
 ]
@@ -22,7 +24,7 @@ OPAMP1_PMOS_ROWS = [
     (("XM3", ("VDD", "PB", "XP")), ("XM4", ("VDD", "PB", "XN")), (16.0, 6.0, 6), (16.0, 6.0, 6)),
     (("XM5", ("VDD", "CMC", "XP")), ("XM6", ("VDD", "CMC", "XN")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
     (("XM11", ("VDD", "XN", "XP")), ("XM12", ("VDD", "XP", "XN")), (3.5, 3.0, 1), (3.5, 3.0, 1)),
-    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (10.0, 0.5, 16), (10.0, 0.5, 16)),
+    (("XM7", ("VDD", "XP", "OUTP")), ("XM8", ("VDD", "XN", "OUTN")), (10.0, 0.5, 28), (10.0, 0.5, 28)),
     (("XMC3", ("VDD", "CMC", "CMC")), ("XMC4", ("VDD", "CD", "CD")), (8.0, 2.0, 1), (8.0, 2.0, 1)),
     (("XMPB", ("VDD", "PB", "PB")), None, (16.0, 6.0, 2), None),
     (("XMRF", ("GR", "TAIL", "VSS")), ("XMPF", ("VDD", "PB", "GR")), (4.0, 1.0, 1), (8.0, 6.0, 1)),
@@ -76,16 +78,16 @@ def opamp1(cell):
 
     # Draw the Miller and sense capacitors at the bottom
     y = 0.0
-    stick.capacitor(-half + 3.5, y, 40.77, "ZP", "OUTP", -1)
-    stick.capacitor(half - 3.5 - 40.77, y, 40.77, "ZN", "OUTN", 1)
+    stick.capacitor(-half + 3.5, y, 38.3, "ZP", "OUTP", -1)
+    stick.capacitor(half - 3.5 - 38.3, y, 38.3, "ZN", "OUTN", 1)
     y += 44.0
     stick.capacitor(-half + 3.5, y, 25.8, "OUTP", "CMS", -1)
     stick.capacitor(half - 3.5 - 25.8, y, 25.8, "OUTN", "CMS", 1)
     y += 29.0
 
     # Draw the resistors: nulling pair, sense chains and the reference divider
-    y = stick.resistor_chain(y, 18.0, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
-    y = stick.resistor_chain(y + 1.0, 18.0, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
+    y = stick.resistor_chain(y, 11.7, 2.0, ["XP", "ZP"], {"XP": -1, "ZP": -1})
+    y = stick.resistor_chain(y + 1.0, 11.7, 2.0, ["XN", "ZN"], {"XN": 1, "ZN": 1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTP", "SP1", "SP2", "SP3", "SP4", "SP5", "CMS"],
                              {"OUTP": -1, "CMS": -1})
     y = stick.resistor_chain(y + 1.0, 98.4, 0.5, ["OUTN", "SN1", "SN2", "SN3", "SN4", "SN5", "CMS"],

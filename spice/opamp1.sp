@@ -23,16 +23,16 @@ XM11 XP XN VDD VDD sg13_lv_pmos w=3.5u l=3u as=1.19p ad=1.19p ps=7.68u pd=7.68u 
 XM12 XN XP VDD VDD sg13_lv_pmos w=3.5u l=3u as=1.19p ad=1.19p ps=7.68u pd=7.68u ; matches M11
 
 * Second stage
-XM7 OUTP XP VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u ; about 140 uA, wide for a low VSG that leaves M1 its drain headroom at 1.08 V
-XM8 OUTN XN VDD VDD sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u ; matches M7
-XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u ; about 140 uA, 4 um long for output resistance
-XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=160u l=4u ng=8 as=36.4p ad=30.4p ps=203.64u pd=163.04u ; matches M9
+XM7 OUTP XP VDD VDD sg13_lv_pmos w=280u l=0.5u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u ; about 240 uA, its gm keeps the second pole clear of the loop crossover at fast, wide for a low VSG that leaves M1 its drain headroom at 1.08 V
+XM8 OUTN XN VDD VDD sg13_lv_pmos w=280u l=0.5u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u ; matches M7
+XM9 OUTP IBIAS VSS VSS sg13_lv_nmos w=280u l=4u ng=14 as=59.2p ad=53.2p ps=325.92u pd=285.32u ; about 240 uA, 4 um long for output resistance, drawn as two rows of 7 fingers
+XM10 OUTN IBIAS VSS VSS sg13_lv_nmos w=280u l=4u ng=14 as=59.2p ad=53.2p ps=325.92u pd=285.32u ; matches M9
 
 * Miller compensation with nulling resistors
-XRZP XP ZP VSS rppd w=2u l=18u b=0 ; 2.4 kohm, about 5/gm of M7, a left-half-plane zero near 35 MHz for phase lead at crossover
-XRZN XN ZN VSS rppd w=2u l=18u b=0 ; matches XRZP
-XCCP ZP OUTP cap_cmim w=40.77u l=40.77u ; 2.5 pF sets 50 MHz GBW with gm of M1
-XCCN ZN OUTN cap_cmim w=40.77u l=40.77u ; matches XCCP
+XRZP XP ZP VSS rppd w=2u l=11.7u b=0 ; 1.6 kohm, about 6/gm of M7, a left-half-plane zero near 55 MHz; more lifts the unity gain at code 0 but costs phase margin at fast
+XRZN XN ZN VSS rppd w=2u l=11.7u b=0 ; matches XRZP
+XCCP ZP OUTP cap_cmim w=38.3u l=38.3u ; 2.2 pF keeps gm of M1 over C above 40 MHz with slow devices and wcs passives
+XCCN ZN OUTN cap_cmim w=38.3u l=38.3u ; matches XCCP
 
 * Output common-mode sense
 XRSP1 OUTP SP1 VSS rppd w=0.5u l=98.4u b=0 ; 300 kohm sense as six straight 50 kohm units, a light load on the output
