@@ -5,9 +5,12 @@
 
 .include modulator_circuit.inc
 
-* Keep the modulator bench's step settings, which no deck stopped with
+* Keep the modulator bench's step settings
 .option trtol=7
 .option abstol=1e-10
+
+* Solve with KLU, as the modulator bench does
+.option klu
 
 .control
 set wr_singlescale

@@ -17,6 +17,12 @@
 * integrators' input current, the configuration's reltol.
 .option abstol=1e-10
 
+* Solve with KLU
+* With the default sparse solver and opamp1's 2.2 pF repair, the fast deck at a 0.5 V common mode stopped
+* with a timestep too small at refp after a rising clock edge, and so did the slow agreement transient.
+* With KLU all fifteen modulator decks and the three agreement transients finished.
+.option klu
+
 .control
 set wr_singlescale
 

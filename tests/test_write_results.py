@@ -93,7 +93,7 @@ def test_row_without_values_is_not_run(tmp_path, capsys):
     assert "     - not run" in (tmp_path / "results.rst").read_text()
 
     # Check that every row of the limits files is printed
-    assert len(rows) == 26
+    assert len(rows) == 28
 
 
 @pytest.mark.parametrize("garbled", ["opamp1_gain,slow,70.25", "opamp1_gain,slow,seventy,dB,schematic",
