@@ -47,7 +47,7 @@ The loop filter is a chain of two integrators with distributed feedback and a re
 * K1' = K1 + K2 tau
 * K2' = K2
 
-The real loop cannot use the typical delay. The K0 path sees only the DAC edge, the K1' path also sees integrator 2's lag, and the K2 path sees both integrators' lags, which on the extracted integrators are about twice what the op-amp GBW alone gives. Over the corners and a clock duty of 45 to 55%, the effective delay spans 0.565 to 0.779 T. K0 and K1' are therefore derived at the design delay of 0.64 T, which maximises the worst-tone SNDR of the ideal loop over all those delays (``python3 -m mudlin.design_delay``, see the design delay document). ``python3 -m mudlin.loop`` prints the typical effective delay, the design delay and every resistor and capacitor, and the tests hold the netlists to it.
+The real loop cannot use the typical delay. The K0 path sees only the DAC edge, the K1' path also sees integrator 2's lag, and the K2 path sees both integrators' lags, which on the extracted integrators are 10 to 25% longer than the op-amp GBW alone gives. Over the corners and a clock duty of 45 to 55%, the effective delay spans 0.565 to 0.779 T. K0 and K1' are therefore derived at the design delay of 0.64 T, which maximises the worst-tone SNDR of the ideal loop over all those delays (``python3 -m mudlin.design_delay``, see the design delay document). ``python3 -m mudlin.loop`` prints the typical effective delay, the design delay and every resistor and capacitor, and the tests hold the netlists to it.
 
 .. list-table::
    :header-rows: 1

@@ -471,3 +471,30 @@ CI time and CPU tally with every bench
 A clean clone of 67346e4, with ../shared beside it and an empty HOME, ran ``.ci/run`` green in 1530 s of wall time on 8 cores. The run's CPU tally was 171 min 17 s of user time and 43 s of system time. The fifteen modulator decks took 462 to 569 s of analysis each, eight at once beside the tests, the three agreement transients 289 to 310 s, the spec check 1329 s and the faults check 151 s, and the pytest tests (140 passed, one listed miss) ran beside the sign-off in 211 s. Before the agreement bench, the clean-clone CI of 209bf4b took 1356 s and 159 CPU-minutes, so the three agreement transients and the agreement bench's 21 model runs a corner added 174 s of wall time and 13 CPU-minutes after the comparator bench's step change. The plan's estimate was about 150 CPU-minutes at 5 minutes a transient. Every figure came out as in the clean-clone run of 0dc25d0, whose decks took 541 to 605 s and whose wall time came to about 1650 s.
 
 A clean clone of 3b0bd3e, the final tree of the issue, ran green in 1786 s with a tally of 199 min 8 s of user time and 51 s of system time, and gave every figure and verdict of the run of 67346e4. Its modulator decks took 580 to 654 s and its agreement transients 333 to 370 s, 14 to 25% longer for the same netlists, and the pytest tests took 281 s against 211 s. The same work has now taken 1530 to 1786 s in clean clones, so CI is within its 30 minutes with a margin of minutes only, and the whole-modulator transient remains the lever (modulator_time in the pending list).
+
+opamp1 GBW with slow devices when warm
+--------------------------------------
+
+The opamp1 bench read the open-loop gain as v(out)/v(sum) with the input driven and integrator 1 closed. C1 then carries current from the driven summing node straight into the output, and the ratio counts it as op-amp gain, so the bench printed 60.7 MHz at slow where the op-amp's own gain crossed 0 dB at 41.6 MHz, and it ran slow devices only at -40 C. The bench now takes the differential return ratio at the input gates (voltage and current injection) and divides it by the feedback factor v(sum)/v(out), read in the same deck with a current driven into the outputs and the input quiet. At 1 Hz this gives the same DC gain as before. Two rows hold the GBW at 27 and 85 C at every corner, and at 1.08 and 1.32 V as well. They missed at first: 37.63 MHz at slow with 85 C and 1.08 V, 38.83 MHz at 27 C and 39.92 MHz at 85 C and 1.32 V (extracted core, code 0).
+
+At code 0 the idle trim units load each output with about 5 pF, which puts the second pole onto the nulling resistor's zero near 30 MHz. The gain then falls at 20 dB a decade to its unity crossing, and |A| f at 2 MHz, which is gm of M1 over Cc, gave 36.6 MHz at slow, the same at -40 and 85 C. The constant-gm bias holds gm of M1 over temperature, but with slow devices and wcs passives gm falls and Cc grows by 10%. The attempts, on the schematic at slow with 85 C against the phase margin at fast with -40 C and 1.32 V, where the margin is least:
+
+====================================================  ===========  ======================  ==============================
+change                                                GBW (MHz)    phase margin change     output common mode, worst
+====================================================  ===========  ======================  ==============================
+none                                                  39.5         59.7 deg                26.2 mV
+tail current 9/8, loads to match                      42.4         -5.2 deg                29.2 mV
+input pair 240 µm wide                                42.2         -4.5 deg                28.9 mV
+Miller capacitors 2.3 pF                              40.0         -3.7 deg                26.2 mV
+nulling resistors 3.0 kΩ                              48.6         -21.6 deg               26.2 mV
+second stage at 1.25 times the current                48.3         -9.9 deg                26.2 mV
+2.2 pF, second stage at 1.75 times, 1.6 kΩ            44.0         +4.5 deg                26.2 mV
+====================================================  ===========  ======================  ==============================
+
+The tail and the input pair raise gm of M1, but both move the output common mode by more than a tenth of the listed miss (opamp1_output_cm), so they were left out. A larger second stage alone or a larger nulling resistor lifts the gain above the zero and puts the loop crossover where the resistor's own pole with the first-stage node takes the phase. Lower Cc raises gm over C, and a second stage with 1.75 times the current, with the nulling resistor cut to 1.6 kΩ, moves both poles clear of the crossover. M7 and M9 keep their finger widths (M9 drawn as two rows of 7 fingers). With 20 µm fingers on M7 the output common mode moved to -31.5 mV, and with 35 µm fingers on M9 the current changed.
+
+Extracted, in the clean-clone CI of dcf0f8d, the GBW is 42.39 MHz worst (slow, 85 C, 1.08 V), 44.95 MHz at the slow corner, and |A| f at 2 MHz is 41.25 MHz there. The phase margin is 58.09 deg at fast (57.85 deg at 1.08 V, 61.45 deg at -40 C and 1.32 V in a hand run), the common-mode margin 59.60 deg, the gain 62.38 dB at fast with 1.08 V and the core's margin 57.89 deg. The output common mode, the noise and the PSRR did not move. Power at tt rose from 0.849 to 1.099 mW, because each second-stage branch now carries about 240 µA. The extracted opamp1 has 157 transistor instances against 121, and the fifteen modulator decks took 553 to 709 s against 462 to 654 s.
+
+Integrator 1 lags 0.6 to 0.8 ns less than before (5.23 ns at tt and code 16 against 5.87 ns), so the model's worst SNDR moved from slow (71.98 dB) to tt at 45% duty (71.72 dB). The slow trim pick moved from code 4 to code 5, which sets bits 0 and 2 together, so the crossed-bits fault is missed again and stands in ``signoff/pending``.
+
+With this op-amp the CI of dcf0f8d stopped two transients with a timestep too small at a rising clock edge: the fast modulator deck at a 0.5 V common mode at 18.51 µs (refp) and the slow agreement transient at 9.76 µs (the n-well estimate on integrator 1's virtual ground). The same decks with KLU as the linear solver, and nothing else changed, all finished, fifteen modulator decks in 614 to 661 s and three agreement transients in 379 to 402 s with eight at once (``signoff sim`` of both benches on the working tree), with the same mean at tt (-0.0547% FS). Both decks now solve with KLU. It gives no time here, and the cause of the failed Newton solve (design review D1) is still not found.

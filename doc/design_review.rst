@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), a review of the later work (L1 to L6) and a review of the drawn core (D1 to D6), whose six cases are all entered here. This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reading and by ideal-loop calculations. A second review of the plan followed with three more cases (R1 to R3), a review of the first circuit with seven (C1 to C7), a review of the later work (L1 to L6), a review of the drawn core (D1 to D6), whose six cases are all entered here, and a case found by a later run (G1). This table keeps every finding, the fix in the design, and the test or run that covers it. A covering test marked pending is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
    * - L1
      - A 55% duty clock moves the DAC edge 3.1 ns later, and coefficients derived at the typical delay lose the margin that trim residue and noise need.
      - serious
-     - The design delay is the one that maximises the worst-tone SNDR of the ideal loop over every corner's extracted delays and 45 to 55% duty: 0.64 T, with K0 = 1.165 and K1' = 2.140. The extracted integrators lag about twice as much as the GBW alone gives, which is why it lies above the 0.61 T first estimated. Only Rdac2 (292 kΩ) and the summer's K0 resistor (429 kΩ) changed.
+     - The design delay is the one that maximises the worst-tone SNDR of the ideal loop over every corner's extracted delays and 45 to 55% duty: 0.64 T, with K0 = 1.165 and K1' = 2.140. The extracted integrators lag more than the GBW alone gives, which is why it lies above the 0.61 T first estimated. Only Rdac2 (292 kΩ) and the summer's K0 resistor (429 kΩ) changed.
      - ``python3 -m mudlin.design_delay`` and the design delay document, ``tests/test_loop.py`` (netlists at the design delay, lagged loop against its equivalent), the ``sndr`` row at 45, 50 and 55% duty.
    * - L2
      - Two captures of 8,192 bits bound any estimator to 1.0 to 1.45% at one sigma on each RC scale, so a few percent of parts would miss the 4% row.
@@ -177,3 +177,8 @@ The plan was reviewed before any circuit was designed, by reading and by ideal-l
      - minor
      - Merged fingers were tried first (tally 121 to 24 devices on opamp1, 34 to 25 on trim_bank1 and 34 to 27 on the comparator, 373 to 251 PSP instances a modulator deck). They gained about 10% on the transients and one deck stopped, so they were taken back, and the tally stands in the design notes. The agreement transient runs 12 µs (64 cycles of start-up and 128 counted) against the modulator bench's 20 µs, and the comparator bench, which every command bench runs first, caps its step at 50 ps instead of a fixed 10 ps, four times faster with delays within 15 ps. The project's CI of 0dc25d0 took 1319 s with the three agreement transients added and failed only on a pending row that the crossed-bits fault no longer needed (design notes). In a clean-clone run of the same commit the fifteen modulator decks took 541 to 605 s and the agreement transients 310 to 334 s of analysis, eight at once; its CPU tally was not printed, because .ci/run stops at a failed check before the tally. A clean clone of 67346e4 with an empty HOME ran green in 1530 s of wall time and 171 min 17 s of user CPU time plus 43 s of system time, with the modulator decks at 462 to 569 s and the agreement transients at 289 to 310 s, and ended SIGNOFF PASS on all three configurations. A clean clone of 3b0bd3e gave the same figures in 1786 s and 200 CPU-minutes, with the decks at 580 to 654 s, so the 30 minutes hold with a margin of minutes.
      - CI wall time and CPU tally printed by ``.ci/run``.
+   * - G1
+     - opamp1's own gain crossed 0 dB at 37.6 MHz at slow with 85 C. The bench's driven gain counted C1's current.
+     - serious
+     - Gate return ratio over feedback factor. Miller capacitors 2.2 pF, second stage 1.75 times, nulling resistors 1.6 kΩ.
+     - ``opamp1_gbw_temperature``, ``opamp1_gbw_crossings``.

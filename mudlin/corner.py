@@ -105,8 +105,8 @@ def model_parameters(figures, integrators, cycles, seed, duty=0.5, dc=0.0, ampli
 
     Each integrator's ideal unity-gain frequency and its op-amp's pole are set so that the model's
     integrator has the unity-gain frequency and the lag at 4 MHz measured on the transistors. The
-    extracted integrators lag about twice as much as the open-loop GBW alone would make them, so
-    the pole is not the op-amp bench's GBW. The DC gain is the op-amp bench's, the worse of the two
+    extracted integrators lag 10 to 25% more than the op-amp bench's GBW alone would make them, so
+    the pole is not that GBW. The DC gain is the op-amp bench's, the worse of the two
     input common modes.
     """
     ugf1, ugf2, lag1, lag2 = integrators

@@ -30,10 +30,12 @@ RPPD_SHEET = 260.0
 RPPD_WIDTH_BIAS = 0.012e-6
 RPPD_END = 70.0e-6
 
-# Delays at typical, in seconds, from the schematic benches
+# Delays at typical, in seconds, from the first schematic benches
 # The retimer and driver delay is the comparator bench's dac_delay_ns. The
 # integrator lag is the real part of integrator 1's noise gain at its unity-gain
-# frequency (1.42, integrator bench) over 2 pi times opamp1's GBW (49.2 MHz).
+# frequency (1.42) over 2 pi times the 49.2 MHz that the opamp1 bench printed
+# then. It stays as the trim fit's start, while the extracted integrators lag
+# 4.4 to 6.4 ns (integrator_ugf bench).
 RETIMER_AND_DRIVER = 0.57e-9
 INTEGRATOR_LAG = 4.6e-9
 
