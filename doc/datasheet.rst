@@ -59,7 +59,7 @@ The real loop cannot use the typical delay. The K0 path sees only the DAC edge, 
      - 0.57 ns at tt, 0.90 ns at slow, 0.41 ns at fast
      - comparator bench, ``dac_delay_ns``, extracted comparator
    * - integrator lags
-     - 5.8 and 4.4 ns at tt, code 16
+     - 5.2 and 4.4 ns at tt, code 16
      - integrator_ugf bench, phase at 4 MHz, extracted core
    * - design delay tau
      - 0.64 T
@@ -104,7 +104,7 @@ You pick the codes with the trim procedure, ``python3 -m mudlin.trim STIMULUS CA
 
 .. image:: trim_codes.png
 
-The plot shows the codes that the procedure picks at each corner and both integrators' unity-gain frequencies at those codes against the ±4% limit. The codes come from model captures with each corner's block simulations, and the frequencies from the extracted integrator 1 and the schematic integrator 2 at those codes (trim bench, sign-off run named in the results below). Over 30 seeds of model captures a corner, the procedure's RC estimates stay within 0.7% (integrator 1) and 1.5% (integrator 2) of the truth at 3 sigma, and every code pair it picks leaves both unity-gain frequencies within ±2% (``make trim-montecarlo``).
+The plot shows the codes that the procedure picks at each corner and both integrators' unity-gain frequencies at those codes against the ±4% limit. The codes come from model captures with each corner's block simulations, and the frequencies from the extracted integrator 1 and the schematic integrator 2 at those codes (trim bench, sign-off run named in the results below). Over 30 seeds of model captures a corner, the procedure's RC estimates stay within 0.7% (integrator 1) and 1.5% (integrator 2) of the truth at 3 sigma, and every code pair it picks leaves both unity-gain frequencies within ±2% (``make trim-montecarlo`` at commit 357e97a, before the opamp1 GBW repair, and not repeated since).
 
 .. include:: results.rst
 
@@ -113,7 +113,7 @@ Model and transistors
 
 The SNDR rows come from the real-number SystemVerilog model (``model/``), which takes each corner's op-amp gains, integrator unity-gain frequencies and lags, comparator and DAC delays, swings and noise from block simulations of the extracted core in the same run. The agreement bench runs the whole modulator on transistors at +0.25 FS DC with both codes at 16 for 12 µs, and the model with that corner's parameters over the same 64 cycles of start-up and 128 counted cycles, without noise or comparator offset, which the transistors of one corner don't have in a transient. The model_agreement row compares their bitstream means. Because a DC mean agrees whatever the loop's dynamics, the bench also prints both integrators' peaks and asks whether the transistors' peaks lie within the band of the model's peaks over inputs within ±0.1% FS of 0.25. At a DC input the loop runs a limit cycle whose peaks jump by up to 12% for a 0.01% FS change of input, which is why a single model run is not compared.
 
-The agreement bench in the clean-clone CIs of 0dc25d0 and 67346e4 (core and comparator extracted, model with each corner's parameters from the same run) gave the same figures:
+The agreement bench in the clean-clone CI of 1237c41 (core and comparator extracted, model with each corner's parameters from the same run) gave:
 
 .. list-table::
    :header-rows: 1
@@ -126,28 +126,28 @@ The agreement bench in the clean-clone CIs of 0dc25d0 and 67346e4 (core and comp
      - integrator 2 peak, transistors / model band median
      - peaks in the model's band
    * - tt
-     - 0.24922
-     - 0.24925
-     - +0.0026% FS
-     - 314.1 / 334.1 mV (band -3.8 to +2.6%)
-     - 153.2 / 168.8 mV (band -11.3 to +3.3%)
-     - integrator 2 only
+     - 0.24944
+     - 0.24932
+     - -0.0120% FS
+     - 338.7 / 338.4 mV (band -3.8 to +5.9%)
+     - 163.3 / 167.4 mV (band -6.3 to +4.6%)
+     - both
    * - slow
-     - 0.24950
-     - 0.24926
-     - -0.0234% FS
-     - 294.7 / 278.4 mV (band -6.1 to +12.2%)
-     - 139.4 / 138.4 mV (band -5.1 to +10.0%)
+     - 0.24958
+     - 0.24921
+     - -0.0378% FS
+     - 277.5 / 279.8 mV (band -6.3 to +12.5%)
+     - 135.1 / 138.5 mV (band -6.5 to +10.4%)
      - both
    * - fast
-     - 0.24925
-     - 0.24933
-     - +0.0081% FS
-     - 448.9 / 444.2 mV (band -7.2 to +4.7%)
-     - 224.8 / 233.8 mV (band -7.2 to +5.4%)
+     - 0.24916
+     - 0.24897
+     - -0.0191% FS
+     - 469.2 / 452.9 mV (band -12.3 to +5.1%)
+     - 245.8 / 238.9 mV (band -16.7 to +7.5%)
      - both
 
-The means agree within 0.03% FS at every corner, against the row's ±1.5%. At tt integrator 1's peak lies 6.0% below the model's band median, outside the band, and stays open as a design target in the project's pending list. Over the counted cycles both integrators' time means agree within 1 mV on integrator 1 at every corner, while the limit cycle's peak-to-peak differs from the model's by -5% at tt, +18% at slow and +6% at fast, so the gap reads as the DC limit cycle's pattern rather than an RC error (design notes, "Model against transistors at a DC input, from CI").
+The means agree within 0.04% FS at every corner, against the row's ±1.5%, and every transistor peak lies inside the model's band.
 
 A model whose integrator 1 RC is 10% high or low, or both integrators' 10% high or low, or integrator 2's 10% high, puts the transistors' peaks outside its band in the agreement tests, while its mean still agrees. A 10% error of integrator 2's RC alone toward a faster integrator is not shown by the peaks at a DC input, and that case stays listed in the tests.
 
@@ -158,12 +158,12 @@ Spectrum and input level
 
 .. image:: sndr_level.png
 
-The plots come from the model at slow, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 4 and 7 (``make spectra`` at commit 6167d63 with the pending list edited in the tree, which picks the model bench's worst tone and duty itself, and at 1ecf716 with the same figures, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 45% clock duty is the worst of the model bench's twelve cases at slow in the clean-clone CI of 0dc25d0, and at -6 dBFS it gives 71.98 dB over 32,768 bits, the figure of the SNDR row. For the same tone and record, the model with ideal blocks gives 72.10 dB of SQNR with its whole loop delay at the design delay of 0.64 T and 73.57 dB at 0.5 T (hand runs of the model at commit d41ebee). The .noise estimate at slow, 8.62 µVrms, alone allows 80.2 dB for a -6 dBFS tone, so the budget gives 71.5 to 72.7 dB over that span of delays, and the model's 71.98 dB lies within it. The third harmonic, at 22.0 kHz, sits at -89.0 dBFS, 83 dB below the tone. In 10 kHz windows the in-band noise is lowest near the resonator's notch, -96.5 dBFS from 60 to 80 kHz, against -84 to -90 dBFS from 10 to 60 kHz, which hold the harmonics, and -80 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 26 dB from 0.3 to 1.1 MHz, about 46 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.78 dB at -3 dBFS and falls to 70.3 dB at -2 dBFS, 65.1 dB at -1 dBFS and 44.5 dB at full scale, where the loop overloads. It crosses 0 dB at -78.2 dBFS, so the dynamic range is 78.2 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
+The plots come from the model at tt, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 13 and 15 (``make spectra`` at commit 66c8e76 with document edits in the tree, which picks the model bench's worst tone and duty itself, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 45% clock duty is the worst of the model bench's twelve cases at tt in the clean-clone CI of 1237c41, and at -6 dBFS it gives 71.72 dB over 32,768 bits, the figure of the SNDR row. For the same tone, duty and record length, the model with ideal blocks gives 72.10 dB of SQNR with its whole loop delay at the design delay of 0.64 T and 73.57 dB at 0.5 T (hand runs of the model at commit d41ebee). The .noise estimate at tt, 9.56 µVrms, alone allows 79.3 dB for a -6 dBFS tone, so the budget gives 71.3 to 72.4 dB over that span of delays, and the model's 71.72 dB lies within it. The third harmonic, at 22.0 kHz, sits at -86.5 dBFS, 80 dB below the tone, and the second at -94.1 dBFS. In 10 kHz windows the in-band noise is lowest near the resonator's notch, -95 to -96 dBFS from 60 to 80 kHz, against -84.5 to -90 dBFS from 10 to 60 kHz, which hold the harmonics, and -81 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 25 dB from 0.3 to 1.1 MHz, about 44 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.92 dB at -3 dBFS and falls to 71.4 dB at -2 dBFS, 65.5 dB at -1 dBFS and 44.4 dB at full scale, where the loop overloads. It crosses 0 dB near -76.3 dBFS, so the dynamic range is 76.3 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
 
 Overload
 --------
 
-Full scale is the DAC level, so the single-bit loop cannot follow a DC input at or above it. The figures come from the model with each corner's parameters at its trimmed codes, with noise and the comparator's three-sigma offset (``make overload`` at commit 9c92919, with documentation edits in the tree while the slow and fast corners ran). The stable input range is 0.97 FS (242.5 mV) at tt, slow and fast. Within it the bitstream mean follows the input within 1% FS and neither integrator reaches its swing. The mean's error grows with the input, from -0.15% FS at 0.5 FS to -0.9% FS at 0.97 FS, and at 0.98 FS it passes 1% FS before any integrator clips. Integrator 2 starts to clip at 0.99 FS (tt and slow) or 1.00 FS (fast). At exactly full scale the mean reads 0.983 to 0.985 FS, with integrator 2 at its swing 41 to 52% of the time. At 1.1 and 1.2 FS the bitstream is all ones and both integrators sit at their swings, so the output only tells you that the input is over range. After a step from 1.2 FS back to 0.5 FS, both integrators' peaks and every 256-bit mean are back within 5% and 1% FS of their steady values within 20 cycles at tt, 18 at slow and 51 at fast (1.25, 1.1 and 3.2 µs). The overload document holds the tables and the sweep (``make overload``).
+Full scale is the DAC level, so the single-bit loop cannot follow a DC input at or above it. The figures come from the model with each corner's parameters at its trimmed codes, with noise and the comparator's three-sigma offset (``make overload`` at commit 66c8e76, with document edits in the tree). The stable input range is 0.97 FS (242.5 mV) at tt, slow and fast. Within it the bitstream mean follows the input within 1% FS and neither integrator reaches its swing. The mean's error grows with the input, from -0.15% FS at 0.5 FS to -0.9% FS at 0.97 FS, and at 0.98 FS it passes 1% FS, before any integrator clips at tt and fast and with integrator 2 at its swing 0.5% of the time at slow. Integrator 2 starts to clip at 0.99 FS (tt), 0.98 FS (slow) or 1.00 FS (fast). At exactly full scale the mean reads 0.983 to 0.985 FS, with integrator 2 at its swing 41 to 52% of the time. At 1.1 and 1.2 FS the bitstream is all ones and both integrators sit at their swings, so the output only tells you that the input is over range. After a step from 1.2 FS back to 0.5 FS, both integrators' peaks and every 256-bit mean are back within 5% and 1% FS of their steady values within 20 cycles at tt, 40 at slow and 28 at fast (1.25, 2.5 and 1.75 µs). The overload document holds the tables and the sweep (``make overload``).
 
 Whole-modulator waveform
 ------------------------

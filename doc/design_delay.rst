@@ -100,7 +100,7 @@ The retimer and DAC driver delay is ``dac_delay_ns`` of the comparator bench (``
      - 1.05 / 5.22
      - 4.66 / 3.49
 
-Integrator 1 lags about twice as much as 1.42 over 2π times opamp1's extracted GBW would give (3.3 ns at tt with 68.2 MHz). The opamp1 bench at tt puts integrator 1's loop crossover at 23.6 MHz at code 0, which corresponds to 6.75 ns, so the extracted integrator's noise gain is near 2.9. At code 31 its crossover of 43.8 MHz corresponds to 3.63 ns against the 5.26 ns measured here, and that difference is not explained. Integrator 2's lags agree roughly with opamp2's loop crossover at tt (32.5 to 36.7 MHz, which corresponds to 4.3 to 4.9 ns).
+These lags were measured with the opamp1 of 2.5 pF Miller capacitors, whose own gain crossed 0 dB at 47.0 MHz at tt, so 1.42 over 2π times its GBW gives 4.8 ns against the 5.9 ns measured at code 16. The repaired opamp1 (2.2 pF) shortens integrator 1's lag by 0.6 to 0.8 ns at the codes of the trim bench, to 5.23 ns at tt and code 16 (clean-clone CI of 1237c41), and the sweep below has not been repeated with the shorter lags. The model bench's worst SNDR, which uses the measured lags, is 71.72 dB at tt with the design delay kept at 0.64 T. The opamp1 bench at tt put integrator 1's loop crossover at 23.6 MHz at code 0, which corresponds to 6.75 ns, so the extracted integrator's noise gain is near 2.9. At code 31 its crossover of 43.8 MHz corresponded to 3.63 ns against the 5.26 ns measured here, and that difference is not explained. Integrator 2's lags agree roughly with opamp2's loop crossover at tt (32.5 to 36.7 MHz, which corresponds to 4.3 to 4.9 ns).
 
 At slow with 0.7 V, codes 16 and 31 are the exception. There integrator 1's lag grows from 0.56 ns at 1 MHz to 1.91 ns at 8 MHz (code 31), while at every other point it moves by less than 0.4 ns over that range. The cause was not looked into. The code 31 point sets the worst case at every design delay up to 0.635 T.
 
