@@ -100,7 +100,7 @@ Trim
 
 Each integrator capacitor is C(code) = Cnom (0.68 + 0.02 code), so code 0 gives -32%, code 16 the nominal value and code 31 +30%. Every unit of the bank hangs from the op-amp output. A selected unit is switched to the virtual ground by a transmission gate, and an unselected unit is tied to REF, a third of the DAC1 swing made by a divider in network1, so the op-amp sees the same load at every code and every idle switch is reverse biased.
 
-You pick the codes with the trim procedure, ``python3 -m mudlin.trim STIMULUS CAPTURE_A CAPTURE_B``. Make two captures of exactly 65,536 bits each, the first with TRIM1 at 16 and TRIM2 at 8 and the second with TRIM1 at 24 and TRIM2 at 31, while the input carries a tone of -12 dBFS (0.25 FS) at 100 kHz. The stimulus file gives the tone as ``name = value`` lines (dc, amplitude, frequency_hz, phase_rad, period_s), with the phase at the rising clock edge of the first captured bit. A capture file starts with ``# codes TRIM1 TRIM2`` and holds one bit, 0 or 1, a line. The procedure fits both integrators' RC scales, the loop delay and the op-amps to both captures together and prints ``trim1`` and ``trim2``. It refuses a missing, short, garbled or inverted capture, and one from an unstable loop, with a message and exit code 1, and then gives no code.
+You pick the codes with the trim procedure, ``python3 -m mudlin.trim STIMULUS CAPTURE_A CAPTURE_B``. Make two captures of exactly 65,536 bits each, the first with TRIM1 at 16 and TRIM2 at 8 and the second with TRIM1 at 24 and TRIM2 at 31, while the input carries a tone of -12 dBFS (0.25 FS) at 100 kHz. The stimulus file gives the tone as ``name = value`` lines (dc, amplitude, frequency_hz, phase_rad, period_s), with the phase at the rising clock edge on which the comparator decided the first captured bit, one period before the edge that reads it. A capture file starts with ``# codes TRIM1 TRIM2`` and holds one bit, 0 or 1, a line. The procedure fits both integrators' RC scales, the loop delay and the op-amps to both captures together and prints ``trim1`` and ``trim2``. It refuses a missing, short, garbled or inverted capture, and one from an unstable loop, with a message and exit code 1, and then gives no code.
 
 .. image:: trim_codes.png
 
