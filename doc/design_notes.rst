@@ -498,3 +498,5 @@ Extracted, in the clean-clone CI of dcf0f8d, the GBW is 42.39 MHz worst (slow, 8
 Integrator 1 lags 0.6 to 0.8 ns less than before (5.23 ns at tt and code 16 against 5.87 ns), so the model's worst SNDR moved from slow (71.98 dB) to tt at 45% duty (71.72 dB). The slow trim pick moved from code 4 to code 5, which sets bits 0 and 2 together, so the crossed-bits fault is missed again and stands in ``signoff/pending``.
 
 With this op-amp the CI of dcf0f8d stopped two transients with a timestep too small at a rising clock edge: the fast modulator deck at a 0.5 V common mode at 18.51 µs (refp) and the slow agreement transient at 9.76 µs (the n-well estimate on integrator 1's virtual ground). The same decks with KLU as the linear solver, and nothing else changed, all finished, fifteen modulator decks in 614 to 661 s and three agreement transients in 379 to 402 s with eight at once (``signoff sim`` of both benches on the working tree), with the same mean at tt (-0.0547% FS). Both decks now solve with KLU. It gives no time here, and the cause of the failed Newton solve (design review D1) is still not found.
+
+The clean-clone CIs of 1237c41 and 5c5be85 ran green with every figure the same, in 1668 and 1785 s of wall time and 190 and 204 CPU-minutes, against 172 and 200 for the two runs of the tree before the repair. The fifteen modulator decks took 515 to 652 s and 586 to 718 s, and the three agreement transients 331 to 360 s and 339 to 354 s. The 18 new opamp1 runs take about 2.3 CPU-minutes, and the rest of the rise comes from the larger extracted opamp1 in every whole-modulator deck.

@@ -88,7 +88,7 @@ You need ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the package
 | `make plots SIGNOFF_OUT=...` | draws the datasheet's curves from the spectra run and a sign-off run |
 | `make results SIGNOFF_FOLDER=... RUN=...` | writes the results table of the datasheet and this README from a sign-off run |
 
-CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of 1237c41 with an empty HOME, ../shared beside it, took 1668 s of wall time and 190 CPU-minutes (189 min 3 s user, 50 s system) on 8 cores. It ended SIGNOFF PASS on core and comparator, and SIGNOFF OPEN on mudlin with 25 of 25 spec items met and the crossed-bits fault open as a listed miss (`signoff/pending`). The fifteen modulator decks took 515 to 652 s each, so the wall time sits close to the 30-minute aim.
+CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of 1237c41 with an empty HOME, ../shared beside it, took 1668 s of wall time and 190 CPU-minutes (189 min 3 s user, 50 s system) on 8 cores. It ended SIGNOFF PASS on core and comparator, and SIGNOFF OPEN on mudlin with 25 of 25 spec items met and the crossed-bits fault open as a listed miss (`signoff/pending`). The fifteen modulator decks took 515 to 652 s each. A clean clone of 5c5be85, the final tree, gave the same figures and verdicts in 1785 s and 204 CPU-minutes (202 min 59 s user, 52 s system), with the decks at 586 to 718 s, so the wall time sits at the 30-minute aim. The tally was not measured pinned to two cores.
 
 ## Layout of the project
 
