@@ -500,3 +500,10 @@ Integrator 1 lags 0.6 to 0.8 ns less than before (5.23 ns at tt and code 16 agai
 With this op-amp the CI of dcf0f8d stopped two transients with a timestep too small at a rising clock edge: the fast modulator deck at a 0.5 V common mode at 18.51 µs (refp) and the slow agreement transient at 9.76 µs (the n-well estimate on integrator 1's virtual ground). The same decks with KLU as the linear solver, and nothing else changed, all finished, fifteen modulator decks in 614 to 661 s and three agreement transients in 379 to 402 s with eight at once (``signoff sim`` of both benches on the working tree), with the same mean at tt (-0.0547% FS). Both decks now solve with KLU. It gives no time here, and the cause of the failed Newton solve (design review D1) is still not found.
 
 The clean-clone CIs of 1237c41 and 5c5be85 ran green with every figure the same, in 1668 and 1785 s of wall time and 190 and 204 CPU-minutes, against 172 and 200 for the two runs of the tree before the repair. The fifteen modulator decks took 515 to 652 s and 586 to 718 s, and the three agreement transients 331 to 360 s and 339 to 354 s. The 18 new opamp1 runs take about 2.3 CPU-minutes, and the rest of the rise comes from the larger extracted opamp1 in every whole-modulator deck.
+
+Tall NMOS fingers beyond the latch-up distance
+----------------------------------------------
+
+The transmission-gate NMOS of trim_bank1 stand 52 µm tall (26 µm at bit 1) with the substrate tap only below them, so the upper parts of bits 1 to 4 lay up to 54 µm from a tie, against the 20 µm of the kit's rule LU.b: four places in each bank, eight in integrator1. The sign-off's DRC passed the bank, because the kit's main deck flags an N+ shape only when no part of it comes within 20 µm of a tie, and its other deck has no LU.b. A check of each part of the N+ active found them.
+
+Each NMOS now has a vertical ptap1 strip beside it over its full height, as each PMOS has its ntap1, joined to the horizontal tap on Metal1. The strip stops 0.4 µm short of the horizontal tap: at 0.3 µm the pSD between the two was narrower than pSD.b allows. The bank keeps its area, and passes DRC and LVS in core.toml. ``tests/test_latchup.py`` measures every part of the N+ active of every drawn cell against 20 µm, and stands in for the rule in the sign-off (``latchup_each_part`` in ``signoff/pending``). In the extracted bank the strips add 4.3 fF from SUM to VSS (12.1 to 16.4 fF, C-only extraction of core.toml), beside each bank's 5 pF of units.

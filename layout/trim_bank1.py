@@ -124,6 +124,11 @@ def trim_bank1(cell):
         rect(cell, "Metal1", tap_x + 0.08, ntap_sum + 0.5, tap_x + 0.92, ntap_sum + 1.6)
         wells.append((x - 0.5, upper["top"] + 0.31, tap_x + 1.3))
 
+        # Tie the substrate beside the NMOS too, whose tall fingers reach beyond the latch-up distance of the tap below
+        # (0.4 um clear of the tap strip, so that the pSD between them is no narrow gap)
+        device(cell, "ptap1", tap_x, ptap_switch + 1.4, w="1u", l=f"{nmos['top'] - 0.5 - ptap_switch - 1.4:.2f}u")
+        rect(cell, "Metal1", tap_x + 0.08, ptap_switch + 0.5, tap_x + 0.92, ptap_switch + 1.7)
+
         # Gate-drive inverter
         inverter_reach = ((), (bar_x,))
         inv_n = mos(cell, "nmos", x, band["inv_n"], 0.3, 1, (drive_x,), inverter_reach)
