@@ -506,4 +506,4 @@ Tall NMOS fingers beyond the latch-up distance
 
 The transmission-gate NMOS of trim_bank1 stand 52 µm tall (26 µm at bit 1) with the substrate tap only below them, so the upper parts of bits 1 to 4 lay up to 54 µm from a tie, against the 20 µm of the kit's rule LU.b: four places in each bank, eight in integrator1. The sign-off's DRC passed the bank, because the kit's main deck flags an N+ shape only when no part of it comes within 20 µm of a tie, and its other deck has no LU.b. A check of each part of the N+ active found them.
 
-Each NMOS now has a vertical ptap1 strip beside it over its full height, as each PMOS has its ntap1, joined to the horizontal tap on Metal1. The strip stops 0.4 µm short of the horizontal tap: at 0.3 µm the pSD between the two was narrower than pSD.b allows. The bank keeps its area, and passes DRC and LVS in core.toml. ``tests/test_latchup.py`` measures every part of the N+ active of every drawn cell against 20 µm, and stands in for the rule in the sign-off (``latchup_each_part`` in ``signoff/pending``). In the extracted bank the strips add 4.3 fF from SUM to VSS (12.1 to 16.4 fF, C-only extraction of core.toml), beside each bank's 5 pF of units.
+Each NMOS now has a vertical ptap1 strip beside it over its full height, as each PMOS has its ntap1, joined to the horizontal tap on Metal1. The strip stops 0.4 µm short of the horizontal tap: at 0.3 µm the pSD between the two was narrower than pSD.b allows. The bank keeps its area, and passes DRC and LVS in core.toml. ``tests/test_latchup.py`` measures every part of the N+ active of every drawn cell against 20 µm, and stands in for the rule in the sign-off (``latchup_each_part`` in ``signoff/pending``). In the extracted bank the strips add 4.3 fF from SUM to VSS (12.1 to 16.4 fF, C-only extraction of core.toml).
