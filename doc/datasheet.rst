@@ -175,7 +175,7 @@ The plot shows the modulator bench at tt with +0.25 FS DC and both codes at 16, 
 Layout
 ------
 
-The core (opamp1, network1 and a trim_bank1 on each side, placed as integrator1) and the comparator are drawn by the scripts in ``layout/`` with the PDK's PCells, one file a cell and one for the integrator1 placement, and ``make layout`` writes their GDS to ``build/layout/``. Each leaf keeps its own cell and passes DRC in the PDK's KLayout deck and LVS against its own subcircuit (``signoff run signoff/core.toml`` and ``signoff/comparator.toml``). Every row of the specification that reads a drawn leaf simulates its capacitance-only extraction.
+The core (opamp1, network1 and a trim_bank1 on each side, placed as integrator1) and the comparator are drawn by the scripts in ``layout/`` with the PDK's PCells, one file a cell and one for the integrator1 placement, and ``make layout`` writes their GDS to ``build/layout/``. Each leaf keeps its own cell and passes DRC in the PDK's KLayout deck and LVS against its own subcircuit (``signoff run signoff/core.toml`` and ``signoff/comparator.toml``). The PDK's deck checks the substrate-tie distance of LU.b shape by shape only, so ``tests/test_latchup.py`` measures every part of the N+ active of each drawn cell against its 20 µm; every part is within it. Every row of the specification that reads a drawn leaf simulates its capacitance-only extraction.
 
 .. image:: layout_core.png
    :width: 45%
