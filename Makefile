@@ -38,8 +38,8 @@ trim-montecarlo: layout
 	signoff sim benches/trim_montecarlo.toml trim_montecarlo --corner tt,slow,fast -j 3 --out build/trim_montecarlo
 
 # Model spectrum and SNDR against level after trim, at the model bench's worst tone and duty of the
-# corner with the lowest SNDR (tt in the clean-clone CI of 1237c41)
-SPECTRA_CORNER ?= tt
+# corner with the lowest SNDR (fast in the clean-clone CI of d1f3de5)
+SPECTRA_CORNER ?= fast
 SPECTRA_OUT ?= build/spectra
 .PHONY: spectra plots
 spectra: layout

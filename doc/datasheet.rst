@@ -113,7 +113,7 @@ Model and transistors
 
 The SNDR rows come from the real-number SystemVerilog model (``model/``), which takes each corner's op-amp gains, integrator unity-gain frequencies and lags, comparator and DAC delays, swings and noise from block simulations of the extracted core in the same run. The agreement bench runs the whole modulator on transistors at +0.25 FS DC with both codes at 16 for 12 µs, and the model with that corner's parameters over the same 64 cycles of start-up and 128 counted cycles, without noise or comparator offset, which the transistors of one corner don't have in a transient. The model_agreement row compares their bitstream means. Because a DC mean agrees whatever the loop's dynamics, the bench also prints both integrators' peaks and asks whether the transistors' peaks lie within the band of the model's peaks over inputs within ±0.1% FS of 0.25. At a DC input the loop runs a limit cycle whose peaks jump by up to 12% for a 0.01% FS change of input, which is why a single model run is not compared.
 
-The agreement bench in the clean-clone CI of 1237c41 (core and comparator extracted, model with each corner's parameters from the same run) gave:
+The agreement bench in the clean-clone CI of d1f3de5 (core and comparator extracted, model with each corner's parameters from the same run) gave:
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,8 @@ The agreement bench in the clean-clone CI of 1237c41 (core and comparator extrac
      - 0.24944
      - 0.24932
      - -0.0120% FS
-     - 338.7 / 338.4 mV (band -3.8 to +5.9%)
-     - 163.3 / 167.4 mV (band -6.3 to +4.6%)
+     - 338.9 / 338.4 mV (band -3.8 to +5.9%)
+     - 163.5 / 167.4 mV (band -6.3 to +4.6%)
      - both
    * - slow
      - 0.24958
@@ -143,8 +143,8 @@ The agreement bench in the clean-clone CI of 1237c41 (core and comparator extrac
      - 0.24916
      - 0.24897
      - -0.0191% FS
-     - 469.2 / 452.9 mV (band -12.3 to +5.1%)
-     - 245.8 / 238.9 mV (band -16.7 to +7.5%)
+     - 469.1 / 452.9 mV (band -12.3 to +5.1%)
+     - 246.0 / 238.9 mV (band -16.7 to +7.5%)
      - both
 
 The means agree within 0.04% FS at every corner, against the row's ±1.5%, and every transistor peak lies inside the model's band.
@@ -158,12 +158,12 @@ Spectrum and input level
 
 .. image:: sndr_level.png
 
-The plots come from the model at tt, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 13 and 15 (``make spectra`` at commit 66c8e76 with document edits in the tree, which picks the model bench's worst tone and duty itself, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 45% clock duty is the worst of the model bench's twelve cases at tt in the clean-clone CI of 1237c41, and at -6 dBFS it gives 71.72 dB over 32,768 bits, the figure of the SNDR row. For the same tone, duty and record length, the model with ideal blocks gives 72.10 dB of SQNR with its whole loop delay at the design delay of 0.64 T and 73.57 dB at 0.5 T (hand runs of the model at commit d41ebee). The .noise estimate at tt, 9.56 µVrms, alone allows 79.3 dB for a -6 dBFS tone, so the budget gives 71.3 to 72.4 dB over that span of delays, and the model's 71.72 dB lies within it. The third harmonic, at 22.0 kHz, sits at -86.5 dBFS, 80 dB below the tone, and the second at -94.1 dBFS. In 10 kHz windows the in-band noise is lowest near the resonator's notch, -95 to -96 dBFS from 60 to 80 kHz, against -84.5 to -90 dBFS from 10 to 60 kHz, which hold the harmonics, and -81 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 25 dB from 0.3 to 1.1 MHz, about 44 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.92 dB at -3 dBFS and falls to 71.4 dB at -2 dBFS, 65.5 dB at -1 dBFS and 44.4 dB at full scale, where the loop overloads. It crosses 0 dB near -76.3 dBFS, so the dynamic range is 76.3 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
+The plots come from the model at fast, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 23 and 26 (``make spectra SPECTRA_CORNER=fast`` at commit d1f3de5, which picks the model bench's worst tone and duty itself, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 50% clock duty is the worst of the model bench's twelve cases at fast in the clean-clone CI of d1f3de5, and at -6 dBFS it gives 72.16 dB over 32,768 bits, the figure of the SNDR row. The .noise estimate at fast, 10.32 µVrms, alone allows 78.7 dB for a -6 dBFS tone, so about a fifth of the in-band error power is the front end's noise and the rest is the loop's shaped quantization noise and distortion. The third harmonic, at 22.0 kHz, sits at -89.8 dBFS, 84 dB below the tone, and the second at -96.8 dBFS (peak bins of the Hann-windowed spectrum). Integrated over 10 kHz windows, the in-band noise is lowest near the resonator's notch, -93 to -96 dBFS from 60 to 80 kHz, against -85.5 to -92 dBFS from 10 to 60 kHz, which hold the harmonics, and -80.4 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 24.5 dB from 0.3 to 1.1 MHz, about 43 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.09 dB at -5 dBFS and falls to 72.48 dB at -3 dBFS, 70.48 dB at -2 dBFS, 65.07 dB at -1 dBFS and 44.75 dB at full scale, where the loop overloads. It crosses 0 dB near -79.5 dBFS, so the dynamic range is 79.5 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
 
 Overload
 --------
 
-Full scale is the DAC level, so the single-bit loop cannot follow a DC input at or above it. The figures come from the model with each corner's parameters at its trimmed codes, with noise and the comparator's three-sigma offset (``make overload`` at commit 66c8e76, with document edits in the tree). The stable input range is 0.97 FS (242.5 mV) at tt, slow and fast. Within it the bitstream mean follows the input within 1% FS and neither integrator reaches its swing. The mean's error grows with the input, from -0.15% FS at 0.5 FS to -0.9% FS at 0.97 FS, and at 0.98 FS it passes 1% FS, before any integrator clips at tt and fast and with integrator 2 at its swing 0.5% of the time at slow. Integrator 2 starts to clip at 0.99 FS (tt), 0.98 FS (slow) or 1.00 FS (fast). At exactly full scale the mean reads 0.983 to 0.985 FS, with integrator 2 at its swing 41 to 52% of the time. At 1.1 and 1.2 FS the bitstream is all ones and both integrators sit at their swings, so the output only tells you that the input is over range. After a step from 1.2 FS back to 0.5 FS, both integrators' peaks and every 256-bit mean are back within 5% and 1% FS of their steady values within 20 cycles at tt, 40 at slow and 28 at fast (1.25, 2.5 and 1.75 µs). The overload document holds the tables and the sweep (``make overload``).
+Full scale is the DAC level, so the single-bit loop cannot follow a DC input at or above it. The figures come from the model with each corner's parameters at its trimmed codes, with noise and the comparator's three-sigma offset (``make overload`` at commit d1f3de5). The stable input range is 0.97 FS (242.5 mV) at tt, slow and fast. Within it the bitstream mean follows the input within 1% FS and neither integrator reaches its swing. The mean's error grows with the input, from -0.15% FS at 0.5 FS to -0.9% FS at 0.97 FS, and at 0.98 FS it passes 1% FS, before any integrator clips at tt and fast and with integrator 2 at its swing 0.5% of the time at slow. Integrator 2 starts to clip at 0.99 FS (tt), 0.98 FS (slow) or 1.00 FS (fast). At exactly full scale the mean reads 0.983 to 0.985 FS, with integrator 2 at its swing 41 to 52% of the time. At 1.1 and 1.2 FS the bitstream is all ones and both integrators sit at their swings, so the output only tells you that the input is over range. After a step from 1.2 FS back to 0.5 FS, both integrators' peaks and every 256-bit mean are back within 5% and 1% FS of their steady values within 38 cycles at tt, 40 at slow and 28 at fast (2.38, 2.5 and 1.75 µs). The overload document holds the tables and the sweep (``make overload``).
 
 Whole-modulator waveform
 ------------------------

@@ -401,7 +401,7 @@ The common bias of -2.3 to -2.8% on both RC scales came from the integrators' la
 
 The fit now lets each integrator's lag follow 1 + P/C, with P of 0.62 and 0.11 of the code-16 capacitance read from the lags at codes 16 and 24 at tt, slow and fast, and it ties opamp2's inverse gain (4.75 times) and integrator 2's lag (0.76 times) to opamp1's and integrator 1's. Refitting the 90 captures of the earlier Monte Carlo gave rc1 within -0.38 to +0.13% on average with 0.10 to 0.15% of sigma, and rc2 within -0.19 to -0.04% with 0.73 to 1.04%. The spread on rc2 was still above the 2% design target at 3 sigma, because the captures changed both capacitors by the same step and the delay trades against rc2. Moving integrator 2 from code 8 to code 31 between the captures, with integrator 1 still at 16 and 24, brought rc2's sigma from 0.75% to 0.27 to 0.39% on the Python loop with the extracted op-amps' figures (12 seeds a corner), without a refused fit at the slow and fast RC scales. With integrator 2's pole tied to integrator 1's at 0.70, the model Monte Carlo then left rc2 0.58% low at slow and 0.92% high at fast on average, where the true ratio is 0.79 and 0.64, so the fit now takes both poles. ``make trim-montecarlo`` at commit 357e97a gave at most 0.68% on rc1 and 1.44% on rc2 at 3 sigma, and every picked code pair within ±2% (see the trim Monte Carlo document).
 
-The crossed-bits fault of trim_bank1 (gate lines of bits 0 and 2 swapped) went uncaught with the new procedure. The codes that it picks from the CI captures, 13, 5 and 23 for integrator 1 at tt, slow and fast, set both bits, and then the swap changes nothing. A trim bench run on a patched copy gave -1.18, -1.91 and +0.18%, all within the limit. That fault stays in as a listed miss, and a second slip of the same bank is caught: the floor plan gives bit 2's column to bit 1, so bit 1 switches six units and bit 2 none, which put integrator 1 at +7.47% at tt and +11.41% at slow (patched copy, trim bench).
+The crossed-bits fault of trim_bank1 (gate lines of bits 0 and 2 swapped) went uncaught with the new procedure. The codes that it picks from the CI captures, 13, 5 and 23 for integrator 1 at tt, slow and fast, set both bits, and then the swap changes nothing. A trim bench run on a patched copy gave -1.18, -1.91 and +0.18%, all within the limit. That fault then stood as a listed miss, and a second slip of the same bank is caught: the floor plan gives bit 2's column to bit 1, so bit 1 switches six units and bit 2 none, which put integrator 1 at +7.47% at tt and +11.41% at slow (patched copy, trim bench).
 
 Model integrators slower than the transistors
 ---------------------------------------------
@@ -470,7 +470,7 @@ CI time and CPU tally with every bench
 
 A clean clone of 67346e4, with ../shared beside it and an empty HOME, ran ``.ci/run`` green in 1530 s of wall time on 8 cores. The run's CPU tally was 171 min 17 s of user time and 43 s of system time. The fifteen modulator decks took 462 to 569 s of analysis each, eight at once beside the tests, the three agreement transients 289 to 310 s, the spec check 1329 s and the faults check 151 s, and the pytest tests (140 passed, one listed miss) ran beside the sign-off in 211 s. Before the agreement bench, the clean-clone CI of 209bf4b took 1356 s and 159 CPU-minutes, so the three agreement transients and the agreement bench's 21 model runs a corner added 174 s of wall time and 13 CPU-minutes after the comparator bench's step change. The plan's estimate was about 150 CPU-minutes at 5 minutes a transient. Every figure came out as in the clean-clone run of 0dc25d0, whose decks took 541 to 605 s and whose wall time came to about 1650 s.
 
-A clean clone of 3b0bd3e, the final tree of the issue, ran green in 1786 s with a tally of 199 min 8 s of user time and 51 s of system time, and gave every figure and verdict of the run of 67346e4. Its modulator decks took 580 to 654 s and its agreement transients 333 to 370 s, 14 to 25% longer for the same netlists, and the pytest tests took 281 s against 211 s. The same work has now taken 1530 to 1786 s in clean clones, so CI is within its 30 minutes with a margin of minutes only, and the whole-modulator transient remains the lever (modulator_time in the pending list).
+A clean clone of 3b0bd3e, the final tree of that change, ran green in 1786 s with a tally of 199 min 8 s of user time and 51 s of system time, and gave every figure and verdict of the run of 67346e4. Its modulator decks took 580 to 654 s and its agreement transients 333 to 370 s, 14 to 25% longer for the same netlists, and the pytest tests took 281 s against 211 s. The same work has now taken 1530 to 1786 s in clean clones, so CI is within its 30 minutes with a margin of minutes only, and the whole-modulator transient remains the lever (modulator_time in the pending list).
 
 opamp1 GBW with slow devices when warm
 --------------------------------------
@@ -495,7 +495,7 @@ The tail and the input pair raise gm of M1, but both move the output common mode
 
 Extracted, in the clean-clone CI of dcf0f8d, the GBW is 42.39 MHz worst (slow, 85 C, 1.08 V), 44.95 MHz at the slow corner, and |A| f at 2 MHz is 41.25 MHz there. The phase margin is 58.09 deg at fast (57.85 deg at 1.08 V, 61.45 deg at -40 C and 1.32 V in a hand run), the common-mode margin 59.60 deg, the gain 62.38 dB at fast with 1.08 V and the core's margin 57.89 deg. The output common mode, the noise and the PSRR did not move. Power at tt rose from 0.849 to 1.099 mW, because each second-stage branch now carries about 240 µA. The extracted opamp1 has 157 transistor instances against 121, and the fifteen modulator decks took 553 to 709 s against 462 to 654 s.
 
-Integrator 1 lags 0.6 to 0.8 ns less than before (5.23 ns at tt and code 16 against 5.87 ns), so the model's worst SNDR moved from slow (71.98 dB) to tt at 45% duty (71.72 dB). The slow trim pick moved from code 4 to code 5, which sets bits 0 and 2 together, so the crossed-bits fault is missed again and stands in ``signoff/pending``.
+Integrator 1 lags 0.6 to 0.8 ns less than before (5.23 ns at tt and code 16 against 5.87 ns), so the model's worst SNDR moved from slow (71.98 dB) to tt at 45% duty (71.72 dB). The slow trim pick moved from code 4 to code 5, which sets bits 0 and 2 together, so the crossed-bits fault was missed again and went back into ``signoff/pending``, until the substrate ties of the entry below moved the tt pick.
 
 With this op-amp the CI of dcf0f8d stopped two transients with a timestep too small at a rising clock edge: the fast modulator deck at a 0.5 V common mode at 18.51 µs (refp) and the slow agreement transient at 9.76 µs (the n-well estimate on integrator 1's virtual ground). The same decks with KLU as the linear solver, and nothing else changed, all finished, fifteen modulator decks in 614 to 661 s and three agreement transients in 379 to 402 s with eight at once (``signoff sim`` of both benches on the working tree), with the same mean at tt (-0.0547% FS). Both decks now solve with KLU. It gives no time here, and the cause of the failed Newton solve (design review D1) is still not found.
 
@@ -507,3 +507,12 @@ Tall NMOS fingers beyond the latch-up distance
 The transmission-gate NMOS of trim_bank1 stand 52 µm tall (26 µm at bit 1) with the substrate tap only below them, so the upper parts of bits 1 to 4 lay up to 54 µm from a tie, against the 20 µm of the kit's rule LU.b: four places in each bank, eight in integrator1. The sign-off's DRC passed the bank, because the kit's main deck flags an N+ shape only when no part of it comes within 20 µm of a tie, and its other deck has no LU.b. A check of each part of the N+ active found them.
 
 Each NMOS now has a vertical ptap1 strip beside it over its full height, as each PMOS has its ntap1, joined to the horizontal tap on Metal1. The strip stops 0.4 µm short of the horizontal tap: at 0.3 µm the pSD between the two was narrower than pSD.b allows. The bank keeps its area, and passes DRC and LVS in core.toml. ``tests/test_latchup.py`` measures every part of the N+ active of every drawn cell against 20 µm, and stands in for the rule in the sign-off (``latchup_each_part`` in ``signoff/pending``). In the extracted bank the strips add 4.3 fF from SUM to VSS (12.1 to 16.4 fF, C-only extraction of core.toml).
+
+Those 4.3 fF moved the opamp1 figures by at most 0.015 degrees and 0.005 MHz, and the trim procedure's pick for integrator 1 at tt from code 13 to code 12, which put the row at +1.46% against -0.64% (clean-clone CI of d1f3de5). Code 12 sets bits 2 and 3 and not bit 0, so the crossed gate lines of bits 0 and 2 turn it into code 9, and the faults check of that CI caught the crossed-bits fault with integrator 1 at +8.13% at tt. Its pending row is removed. The catch still rests on the pick: slow and fast keep codes 5 and 23, which set both bits. The model's worst SNDR moved from tt (71.72 dB at 45% duty) to fast (72.16 dB at 50% duty), and tt gave 72.72 dB. The crossing runs (crossings document, at 66c8e76), the trim Monte Carlo (at 357e97a) and the design-delay runs were not made again with the ties.
+
+CI time on slower cores
+-----------------------
+
+The first clean-clone CI of the substrate ties ran on eight 2.0 GHz Xeon cores and failed after 61 min 46 s and 412 CPU-minutes. signoff stopped the tt deck, the tt deck at a 0.5 V common mode and seven of the eight mismatch samples at the modulator bench's 20-minute time-out. The decks that finished took 1137 and 1186 s of analysis, against 586 to 718 s for the same kind of deck in the clean-clone CI of 5c5be85, and the pytest tests took 568 s against 281 s. The netlists had not grown to match: a 3 µs tt deck took 234 s with the old extraction and 240 s with the ties on that machine. The time-out is now 40 minutes for the modulator bench and 30 for the agreement bench, which took about 12 minutes there.
+
+The clean-clone CI of d1f3de5 ran green on eight AMD EPYC cores in 2475 s of wall time, with 262 min 10 s of user time and 1 min 6 s of system time. Its first eight modulator decks took 1066 to 1158 s, with ``make spectra`` and ``make overload`` running beside them in another checkout for 5 and 17 minutes, and the last seven 752 to 830 s. The three agreement transients took 359 to 397 s, the spec check 2253 s, the faults check 131 s and the pytest tests 385 s. On two cores the same 263 CPU-minutes would take at least 131 minutes, so CI would not end within 120 minutes there. No run on two cores was made.
