@@ -62,7 +62,7 @@ These figures are not rows of the specification, so they are kept here by hand w
 | opamp1 differential PSRR, worst of 10 mismatch samples (dB) | 46 | 76.5 (sample 2) | | | extracted, clean-clone CI of d1f3de5 |
 | comparator decision, 1 mV, comparator alone (ns) | 20 at slow | 1.34 | 3.24 | 0.91 | extracted, `signoff/comparator.toml` (slow) and `signoff sim` (tt, fast) |
 | bitstream mean error at +0.25 FS at ff, 85 C, 1.08 V, worst of common modes 0.5 to 0.7 V (% FS) | ±1.5 | | | see `doc/crossings.rst` | crossing run, `make crossings` |
-| whole-modulator analysis time at tt (s) | 300 (plan budget) | 1077 | | | extracted, KLU, the tt deck of the clean-clone CI of d1f3de5 on eight AMD EPYC cores, among the first eight decks with two model runs beside them (1066 to 1158 s); the other seven took 752 to 830 s; listed in `signoff/pending` |
+| whole-modulator analysis time at tt (s) | 300 (plan budget) | 732 | | | extracted, KLU, the tt deck of the clean-clone CI of 9845307 on eight AMD EPYC cores, with 686 to 763 s over the fifteen decks eight at once beside the tests; listed in `signoff/pending` |
 | trim codes that the procedure picks, integrator 1 and 2 | | 12, 15 | 5, 7 | 23, 26 | trim bench, clean-clone CI of d1f3de5 |
 | worst SNDR tone and clock duty after trim, -6 dBFS | | 7.3 kHz, 55% | 7.3 kHz, 55% | 7.3 kHz, 50% | model, clean-clone CI of d1f3de5 |
 | peak SNDR and dynamic range after trim, worst case of the SNDR row | | | | 73.09 dB at -5 dBFS, DR 79.5 dB | model, `make spectra` at commit d1f3de5 (fast, 7.3 kHz, 50% duty) |
@@ -88,7 +88,7 @@ You need ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the package
 | `make plots SIGNOFF_OUT=...` | draws the datasheet's curves from the spectra run and a sign-off run |
 | `make results SIGNOFF_FOLDER=... RUN=...` | writes the results table of the datasheet and this README from a sign-off run |
 
-CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of d1f3de5 with an empty HOME, ../shared beside it, took 2475 s of wall time and 263 CPU-minutes (262 min 10 s user, 1 min 6 s system) on eight AMD EPYC cores, with `make spectra` and `make overload` running beside it for its first 17 minutes. It ended SIGNOFF PASS on comparator, core and mudlin, with 25 of 25 spec items met and the three planted faults caught. The fifteen modulator decks took 752 to 1158 s each. That is over the 30-minute aim, and on two cores the same CPU time would take at least 131 minutes, over 120; no run on two cores was made (`modulator_time` in `signoff/pending`). Clean clones of 1237c41 and 5c5be85 on earlier machines took 1668 and 1785 s and 190 and 204 CPU-minutes.
+CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of d1f3de5 with an empty HOME, ../shared beside it, took 2475 s of wall time and 263 CPU-minutes (262 min 10 s user, 1 min 6 s system) on eight AMD EPYC cores, with `make spectra` and `make overload` running beside it for its first 17 minutes. It ended SIGNOFF PASS on comparator, core and mudlin, with 25 of 25 spec items met and the three planted faults caught. The fifteen modulator decks took 752 to 1158 s each. That is over the 30-minute aim, and on two cores the same CPU time would take at least 131 minutes, over 120; no run on two cores was made (`modulator_time` in `signoff/pending`). A clean clone of 9845307, whose code and configuration differ from the final tree's in comments only, alone on the same machine, gave the same figures and verdicts in 2028 s and 231 CPU-minutes (230 min 16 s user, 55 s system), with the decks at 686 to 763 s: still over the 30-minute aim, and at least 116 minutes on two cores, with no run on two cores made. Clean clones of 1237c41 and 5c5be85 on earlier machines took 1668 and 1785 s and 190 and 204 CPU-minutes.
 
 ## Layout of the project
 
