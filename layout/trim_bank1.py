@@ -35,6 +35,12 @@ def dummy_column(cell, column, rows):
         cut(cell, "TopVia1", middle, y1 + 0.7 + index * 1.0, 0.42)
 
 
+def side_tie(cell, kind, x, strip_y, start, top):
+    """Tie strip from start above the tap strip at strip_y to 0.5 um below top, joined to it on Metal1."""
+    device(cell, kind, x, strip_y + start, w="1u", l=f"{top - 0.5 - strip_y - start:.2f}u")
+    rect(cell, "Metal1", x + 0.08, strip_y + 0.5, x + 0.92, strip_y + start + 0.3)
+
+
 def clear_of_stripes(x, zones):
     return all(x + 0.2 + 0.25 <= start or x - 0.2 - 0.25 >= stop for start, stop in zones)
 
@@ -118,16 +124,12 @@ def trim_bank1(cell):
             stack(cell, plate_x, placed["b"], "Metal2", "Metal4")
             stack(cell, gate_x, placed["gate"], "Metal1", "Metal4")
 
-        # Tie the well beside the PMOS, whose tall fingers reach beyond the latch-up distance of the tap below
+        # Ties beside the switches, whose tall fingers reach beyond the latch-up distance of the taps below
+        # The substrate tie stands 0.4 um clear of its tap strip, so that the pSD between them is no narrow gap.
         tap_x = x + 0.51 * pmos_ng + 0.9
-        device(cell, "ntap1", tap_x, ntap_sum + 1.3, w="1u", l=f"{upper['top'] - 0.5 - ntap_sum - 1.3:.2f}u")
-        rect(cell, "Metal1", tap_x + 0.08, ntap_sum + 0.5, tap_x + 0.92, ntap_sum + 1.6)
+        side_tie(cell, "ntap1", tap_x, ntap_sum, 1.3, upper["top"])
+        side_tie(cell, "ptap1", tap_x, ptap_switch, 1.4, nmos["top"])
         wells.append((x - 0.5, upper["top"] + 0.31, tap_x + 1.3))
-
-        # Tie the substrate beside the NMOS too, whose tall fingers reach beyond the latch-up distance of the tap below
-        # (0.4 um clear of the tap strip, so that the pSD between them is no narrow gap)
-        device(cell, "ptap1", tap_x, ptap_switch + 1.4, w="1u", l=f"{nmos['top'] - 0.5 - ptap_switch - 1.4:.2f}u")
-        rect(cell, "Metal1", tap_x + 0.08, ptap_switch + 0.5, tap_x + 0.92, ptap_switch + 1.7)
 
         # Gate-drive inverter
         inverter_reach = ((), (bar_x,))

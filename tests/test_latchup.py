@@ -16,11 +16,15 @@ import klayout.db as db
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+from drawing import LAYERS  # noqa: E402
+
 DRAWN = ("comparator", "network1", "trim_bank1", "opamp1", "integrator1")
 PASSIVE = {"network1"}  # resistors and capacitors only, no N+ active
 REACH_UM = 20.0
 SIDES = 64
-ACTIV, CONT, NSD, PSD, NWELL = (1, 0), (6, 0), (7, 0), (14, 0), (31, 0)
+ACTIV, CONT, NSD, PSD, NWELL = (LAYERS[name] for name in ("Activ", "Cont", "nSD", "pSD", "NWell"))
 
 
 def _reach(layout):
