@@ -158,7 +158,7 @@ Spectrum and input level
 
 .. image:: sndr_level.png
 
-The plots come from the model at fast, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 23 and 26 (``make spectra SPECTRA_CORNER=fast`` at commit d1f3de5, which picks the model bench's worst tone and duty itself, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 50% clock duty is the worst of the model bench's twelve cases at fast in the clean-clone CI of d1f3de5, and at -6 dBFS it gives 72.16 dB over 32,768 bits, the figure of the SNDR row. The .noise estimate at fast, 10.32 µVrms, alone allows 78.7 dB for a -6 dBFS tone, so about a fifth of the in-band error power is the front end's noise and the rest is the loop's shaped quantization noise and distortion. The third harmonic, at 22.0 kHz, sits at -89.8 dBFS, 84 dB below the tone, and the second at -96.8 dBFS (peak bins of the Hann-windowed spectrum). Integrated over 10 kHz windows, the in-band noise is lowest near the resonator's notch, -93 to -96 dBFS from 60 to 80 kHz, against -85.5 to -92 dBFS from 10 to 60 kHz, which hold the harmonics, and -80.4 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 24.5 dB from 0.3 to 1.1 MHz, about 43 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.09 dB at -5 dBFS and falls to 72.48 dB at -3 dBFS, 70.48 dB at -2 dBFS, 65.07 dB at -1 dBFS and 44.75 dB at full scale, where the loop overloads. It crosses 0 dB near -79.5 dBFS, so the dynamic range is 79.5 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
+The plots come from the model at fast, the corner with the lowest SNDR in the results, at the codes that the trim procedure picks there, 23 and 26 (``make spectra SPECTRA_CORNER=fast`` at commit d1f3de5, which picks the model bench's worst tone and duty itself, plotted by ``doc/plot_datasheet.py``). The tone at 7.32 kHz and 50% clock duty is the worst of the model bench's twelve cases at fast in the clean-clone CI of d1f3de5, and at -6 dBFS it gives 72.16 dB over 32,768 bits, the figure of the SNDR row. For the same tone, duty and record length, the model with ideal blocks and K0 and K1' from the design delay of 0.64 T gives 73.43 dB of SQNR with its whole loop delay at 0.64 T and 73.63 dB at 0.5 T (hand runs of the model at commit 4eeff48). The .noise estimate at fast, 10.32 µVrms, alone allows 78.7 dB for a -6 dBFS tone, so the budget gives 72.3 to 72.4 dB over that span of delays. The model's 72.16 dB lies 0.13 to 0.28 dB below it, which is left to the real blocks (finite op-amp gain, the trim's residual error, the comparator's offset and delay). That split was not measured. The third harmonic, at 22.0 kHz, sits at -89.8 dBFS, 84 dB below the tone, and the second at -96.8 dBFS (peak bins of the Hann-windowed spectrum). Integrated over 10 kHz windows, the in-band noise is lowest near the resonator's notch, -93 to -96 dBFS from 60 to 80 kHz, against -85.5 to -92 dBFS from 10 to 60 kHz, which hold the harmonics, and -80.4 dBFS from 120 to 130 kHz. Above the band the shaped noise rises 24.5 dB from 0.3 to 1.1 MHz, about 43 dB a decade, and flattens toward half the clock rate. The SNDR peaks at 73.09 dB at -5 dBFS and falls to 72.48 dB at -3 dBFS, 70.48 dB at -2 dBFS, 65.07 dB at -1 dBFS and 44.75 dB at full scale, where the loop overloads. It crosses 0 dB near -79.5 dBFS, so the dynamic range is 79.5 dB, read to a few dB because the points below -60 dBFS scatter about the unit slope.
 
 Overload
 --------
