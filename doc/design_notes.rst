@@ -515,6 +515,8 @@ CI time on slower cores
 
 The first clean-clone CI of the substrate ties ran on eight 2.0 GHz Xeon cores and failed after 61 min 46 s and 412 CPU-minutes. signoff stopped the tt deck, the tt deck at a 0.5 V common mode and seven of the eight mismatch samples at the modulator bench's 20-minute time-out. The decks that finished took 1137 and 1186 s of analysis, against 586 to 718 s for the same kind of deck in the clean-clone CI of 5c5be85, and the pytest tests took 568 s against 281 s. The netlists had not grown to match: a 3 µs tt deck took 234 s with the old extraction and 240 s with the ties on that machine. The time-out is now 40 minutes for the modulator bench and 30 for the agreement bench, which took about 12 minutes there.
 
-The clean-clone CI of d1f3de5 ran green on eight AMD EPYC cores in 2475 s of wall time, with 262 min 10 s of user time and 1 min 6 s of system time. Its first eight modulator decks took 1066 to 1158 s, with ``make spectra`` and ``make overload`` running beside them in another checkout for 5 and 17 minutes, and the last seven 752 to 830 s. The three agreement transients took 359 to 397 s, the spec check 2253 s, the faults check 131 s and the pytest tests 385 s. On two cores the same 263 CPU-minutes would take at least 131 minutes, so CI would not end within 120 minutes there. No run on two cores was made.
+The clean-clone CI of d1f3de5 ran green on eight AMD EPYC cores in 2475 s of wall time, with 262 min 10 s of user time and 1 min 6 s of system time. Its first eight modulator decks took 1066 to 1158 s, with ``make spectra`` and ``make overload`` running beside them in another checkout for 5 and 17 minutes, and the last seven 752 to 830 s. The three agreement transients took 359 to 397 s, the spec check 2253 s, the faults check 131 s and the pytest tests 385 s.
 
-A clean clone of 9845307, whose code and configuration differ from the final tree's in comments only, ran green alone on the same machine in 2028 s of wall time, with 230 min 16 s of user time and 55 s of system time, and gave every figure and verdict of the run of d1f3de5. Its fifteen modulator decks took 686 to 763 s, the three agreement transients 350 to 402 s, the spec check 1832 s, the faults check 118 s and the pytest tests 281 s. Its 231 CPU-minutes would take at least 116 minutes on two cores, so CI would end within 120 minutes there only with both cores busy all the time. No run on two cores was made, and the whole-modulator transient stays the lever (modulator_time in ``signoff/pending``).
+A clean clone of 9845307 ran green alone on the same machine in 2028 s of wall time, with 230 min 16 s of user time and 55 s of system time, and gave every figure and verdict of the run of d1f3de5. Its fifteen modulator decks took 686 to 763 s, the three agreement transients 350 to 402 s, the spec check 1832 s, the faults check 118 s and the pytest tests 281 s.
+
+A clean clone of 4eeff48 ran ``.ci/run`` green pinned to two cores (``taskset -c 0,1``) in 6174 s of wall time, with 203 min 35 s of user time and 48 s of system time. signoff ran two modulator decks at once there, and they took 530 to 711 s each. The spec check took 5703 s, the faults check 357 s and the pytest tests 362 s. For its first 37 minutes a clean clone of 114a94f ran beside it on the other six cores, and that run was green in 2224 s and 214 CPU-minutes, with decks of 564 to 727 s and every figure unchanged. 114a94f draws the same GDS as 4eeff48 (XOR of every layer of every cell). So CI ends within 120 minutes on two of these cores with 17 minutes to spare, and over its 30-minute aim on every run on this machine. The whole-modulator transient stays the lever (modulator_time in ``signoff/pending``).

@@ -88,7 +88,7 @@ You need ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the package
 | `make plots SIGNOFF_OUT=...` | draws the datasheet's curves from the spectra run and a sign-off run |
 | `make results SIGNOFF_FOLDER=... RUN=...` | writes the results table of the datasheet and this README from a sign-off run |
 
-CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of d1f3de5 with an empty HOME, ../shared beside it, took 2475 s of wall time and 263 CPU-minutes (262 min 10 s user, 1 min 6 s system) on eight AMD EPYC cores, with `make spectra` and `make overload` running beside it for its first 17 minutes. It ended SIGNOFF PASS on comparator, core and mudlin, with 25 of 25 spec items met and the three planted faults caught. The fifteen modulator decks took 752 to 1158 s each. That is over the 30-minute aim, and on two cores the same CPU time would take at least 131 minutes, over 120; no run on two cores was made (`modulator_time` in `signoff/pending`). A clean clone of 9845307, whose code and configuration differ from the final tree's in comments only, alone on the same machine, gave the same figures and verdicts in 2028 s and 231 CPU-minutes (230 min 16 s user, 55 s system), with the decks at 686 to 763 s: still over the 30-minute aim, and at least 116 minutes on two cores, with no run on two cores made. Clean clones of 1237c41 and 5c5be85 on earlier machines took 1668 and 1785 s and 190 and 204 CPU-minutes.
+CI runs `.ci/run`, which installs what it needs, calls `make check` and prints the open items, its own wall time and the CPU time of what it started. A clean clone of 114a94f, whose code is the final tree's (later commits change documents, comments and the text of `signoff/pending` only), with an empty HOME and ../shared beside it, ran green on six AMD EPYC cores (`taskset -c 2-7`) in 2224 s of wall time and 214 CPU-minutes (213 min 23 s user, 52 s system). It ended SIGNOFF PASS on comparator, core and mudlin, with 25 of 25 spec items met, the three planted faults caught and every figure as in the runs of d1f3de5 and 9845307. The fifteen modulator decks took 564 to 727 s each, so CI is over its 30-minute aim (`modulator_time` in `signoff/pending`). A clean clone of 4eeff48, whose drawn cells and decks are those of the final tree, ran green on two of the same cores (`taskset -c 0,1`) in 6174 s (103 minutes) and 204 CPU-minutes, beside that run for its first 37 minutes. On eight cores, 9845307 took 2028 s and 231 CPU-minutes alone on the machine, and d1f3de5 2475 s and 263 CPU-minutes with `make spectra` and `make overload` beside it.
 
 ## Layout of the project
 
